@@ -1,0 +1,139 @@
+"""Slope trim of the Inuslope ramp.
+
+The procedure needs one thing from a converter: the raw codes of a batch of inputs at one trim
+code. The same search therefore runs on the real-number model in CI and on the transistors
+outside it.
+"""
+
+LSB_V = 0.8 / 1024
+FULL_SCALE_CODES = 1023
+BITS = 6
+TOP_CODE = (1 << BITS) - 1
+LOW_INPUTS_LSB = (102.0, 102.25, 102.5, 102.75)
+HIGH_INPUTS_LSB = (921.0, 921.25, 921.5, 921.75)
+
+
+class TrimError(Exception):
+    pass
+
+
+class SlopeReading:
+    """Slope error of one trim code, from the mean codes of the two input clusters.
+
+    A ramp that overflows on the high cluster is slower than nominal by at least the margin
+    it missed by, so such a reading keeps only an upper bound.
+    """
+
+    def __init__(self, code, low_codes, high_codes):
+        self.code = code
+        self.saturated = any(value >= FULL_SCALE_CODES for value in high_codes)
+        low_mean = sum(low_codes) / len(low_codes)
+        high_mean = sum(high_codes) / len(high_codes)
+        input_span = (sum(HIGH_INPUTS_LSB) - sum(LOW_INPUTS_LSB)) / len(HIGH_INPUTS_LSB)
+        code_span = high_mean - low_mean
+        if code_span <= 0:
+            raise TrimError(f"trim code {code}: codes do not rise with the input "
+                            f"({low_mean:.2f} at 10%, {high_mean:.2f} at 90%)")
+        self.error = input_span / code_span - 1.0
+
+    def too_slow(self):
+        return self.saturated or self.error < 0
+
+
+def _check_codes(code, inputs, codes):
+    if codes is None or len(codes) != len(inputs):
+        raise TrimError(f"trim code {code}: expected {len(inputs)} codes, got "
+                        f"{'none' if codes is None else len(codes)}")
+    for value in codes:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise TrimError(f"trim code {code}: garbled code {value!r}")
+        if not 0 <= value <= FULL_SCALE_CODES:
+            raise TrimError(f"trim code {code}: code {value} outside 0 to {FULL_SCALE_CODES}")
+    if any(later < earlier for earlier, later in zip(codes, codes[1:])):
+        raise TrimError(f"trim code {code}: codes {list(codes)} fall as the input rises")
+
+
+def read_slope(convert_many, code):
+    """Convert both clusters at one trim code and return its SlopeReading."""
+    inputs = [LSB_V * value for value in LOW_INPUTS_LSB + HIGH_INPUTS_LSB]
+    codes = convert_many(code, inputs)
+    codes = list(codes) if codes is not None else None
+    _check_codes(code, inputs, codes)
+    half = len(LOW_INPUTS_LSB)
+    return SlopeReading(code, codes[:half], codes[half:])
+
+
+class TrimResult:
+    def __init__(self, code, readings):
+        self.code = code
+        self.readings = readings
+
+    @property
+    def error(self):
+        return self.readings[self.code].error
+
+
+def search(convert_many):
+    """Set the six trim bits from the top down, then keep the nearer of c and c + 1.
+
+    convert_many(code, inputs_volts) returns one raw code per input. A garbled or missing
+    code, a response that is not monotonic, or a nominal slope outside the trim range raises
+    TrimError, and no result is returned.
+    """
+    readings = {}
+
+    def reading(code):
+        if code not in readings:
+            readings[code] = read_slope(convert_many, code)
+        return readings[code]
+
+    # range of the trim
+    lowest, highest = reading(0), reading(TOP_CODE)
+    if highest.saturated:
+        raise TrimError(f"the ramp overflows at trim code {TOP_CODE}, outside the trim range")
+    if not lowest.saturated:
+        step = (highest.error - lowest.error) / TOP_CODE
+        if step <= 0:
+            raise TrimError("the slope does not rise with the trim code")
+        if lowest.error > step / 2:
+            raise TrimError(f"the ramp is {100 * lowest.error:.2f}% fast at trim code 0, "
+                            "outside the trim range")
+    if highest.error < 0:
+        step = highest.error - reading(TOP_CODE - 1).error
+        if step <= 0:
+            raise TrimError(f"slope falls from trim code {TOP_CODE - 1} to {TOP_CODE}")
+        if -highest.error > step / 2:
+            raise TrimError(f"the ramp is {-100 * highest.error:.2f}% slow at trim code "
+                            f"{TOP_CODE}, outside the trim range")
+
+    # successive approximation
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        if reading(trial).too_slow():
+            code = trial
+
+    # neighbour comparison
+    if code < TOP_CODE:
+        here, above = reading(code), reading(code + 1)
+        if here.saturated:
+            if above.saturated:
+                raise TrimError(f"trim codes {code} and {code + 1} both overflow")
+            code += 1
+        else:
+            if above.error <= here.error:
+                raise TrimError(f"slope falls from trim code {code} to {code + 1}")
+            if abs(above.error) < abs(here.error):
+                code += 1
+
+    _check_monotonic(readings)
+    return TrimResult(code, readings)
+
+
+def _check_monotonic(readings):
+    measured = sorted((code, item.error) for code, item in readings.items()
+                      if not item.saturated)
+    for (code_a, error_a), (code_b, error_b) in zip(measured, measured[1:]):
+        if error_b <= error_a:
+            raise TrimError(f"slope error falls from {100 * error_a:.3f}% at trim code "
+                            f"{code_a} to {100 * error_b:.3f}% at {code_b}")
