@@ -3,7 +3,9 @@ PYTHON ?= python3
 
 .PHONY: all test unit signoff conversion clean
 
-all:
+include mk/logic.mk
+
+all: logic-cosim logic-model
 
 unit:
 	$(PYTHON) -m pytest -q tests
