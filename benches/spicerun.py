@@ -47,8 +47,11 @@ def deck_text(corner, title, body, levels=()):
     return "\n".join(lines)
 
 
-def run(corner, name, text):
-    """Run one deck in its own folder under the bench's folder; return its printed figures."""
+def run(corner, name, text, printed=True):
+    """Run one deck in its own folder under the bench's folder; return its printed figures.
+
+    A deck that only writes data files passes printed=False and gets whatever it printed.
+    """
     folder = corner.directory / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -65,10 +68,12 @@ def run(corner, name, text):
     for line in log.splitlines():
         if not FIGURE.match(line) and FAILURE.search(line):
             raise SpiceError(f"{name}: {line.strip()}; see {folder}/run.log")
+    if not printed:
+        return parse_figures(log, name, required=False), folder
     return parse_figures(log, name), folder
 
 
-def parse_figures(log, name="run"):
+def parse_figures(log, name="run", required=True):
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
@@ -78,7 +83,7 @@ def parse_figures(log, name="run"):
             figures[match.group(1)] = float(match.group(2))
         except ValueError:
             continue
-    if not figures:
+    if required and not figures:
         raise SpiceError(f"{name}: no figures printed")
     return figures
 

@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Ramp figures from the waveform that benches/ramp.sp writes (ramp.txt)."""
+
+import math
+import os
+import sys
+
+LSB_V = 0.8 / 1024
+CYCLE_S = 10e-9
+INL_HIGH_V, INL_LOW_V = 1.2, 0.4
+RELEASE_DELAY_S = 2 * CYCLE_S
+RESET_SETTLE_S = 650e-9
+
+
+class RampError(Exception):
+    pass
+
+
+def read_waveform(path):
+    """Time, ramp and reset columns of a wrdata file (time v1 time v2)."""
+    if not os.path.isfile(path):
+        raise RampError(f"no waveform file {path}")
+    time, ramp, rst = [], [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise RampError(f"{path}:{number}: not a number in {line.strip()!r}")
+            if len(values) != 4 or not all(math.isfinite(v) for v in values):
+                raise RampError(f"{path}:{number}: expected four numbers")
+            time.append(values[0])
+            ramp.append(values[1])
+            rst.append(values[3])
+    if len(time) < 100:
+        raise RampError(f"{path}: only {len(time)} points")
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise RampError(f"{path}: time does not increase")
+    return time, ramp, rst
+
+
+def crossing(time, values, level, rising, start=0):
+    """First time at or after index start where values cross level."""
+    for i in range(max(start, 1), len(time)):
+        before, after = values[i - 1], values[i]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            share = (level - before) / (after - before)
+            return time[i - 1] + share * (time[i] - time[i - 1]), i
+    raise RampError(f"reset never {'rises' if rising else 'falls'} through {level:.3g} V")
+
+
+def sample(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise RampError(f"no sample at {at:.4g} s")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    share = (at - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def fit_line(points):
+    """Least-squares intercept and slope of (t, v) points."""
+    count = len(points)
+    if count < 10:
+        raise RampError(f"only {count} points in the fit window")
+    mean_t = sum(t for t, _ in points) / count
+    mean_v = sum(v for _, v in points) / count
+    spread = sum((t - mean_t) ** 2 for t, _ in points)
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in points) / spread
+    return mean_v - slope * mean_t, slope
+
+
+def ramp_figures(time, ramp, rst):
+    threshold = 0.5 * max(rst)
+    release, index = crossing(time, rst, threshold, rising=False)
+    close, _ = crossing(time, rst, threshold, rising=True, start=index)
+
+    # reset level just before release, held since the operating point
+    reset_level = sample(time, ramp, release - 1e-9)
+
+    during = [(t, v) for t, v in zip(time, ramp) if release < t < close]
+    graded = [(t, v) for t, v in during
+              if t >= release + RELEASE_DELAY_S and INL_LOW_V <= v <= INL_HIGH_V]
+    intercept, slope = fit_line(graded)
+    if slope >= 0:
+        raise RampError("the ramp does not fall")
+    line = lambda t: intercept + slope * t
+
+    inl = max(abs(v - line(t)) for t, v in graded) / LSB_V
+
+    at = release + RELEASE_DELAY_S
+    release_error = abs(sample(time, ramp, at) - line(at)) / LSB_V
+
+    settled = sample(time, ramp, close + RESET_SETTLE_S)
+    reset_error = abs(settled - reset_level) / LSB_V
+
+    return {
+        "slope_vus": -slope * 1e-6,
+        "inl_lsb": inl,
+        "release_lsb": release_error,
+        "reset_error_lsb": reset_error,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "ramp.txt")
+    try:
+        figures = ramp_figures(*read_waveform(path))
+    except RampError as error:
+        print(f"rampfit: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

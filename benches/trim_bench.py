@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Trim bench: the procedure runs on the model, and its code is applied to the transistors."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import characterise  # noqa: E402
+from benches.spicerun import Corner, SpiceError  # noqa: E402
+from model import model  # noqa: E402
+from trim.trim import TrimError, search  # noqa: E402
+
+
+def model_converter(params):
+    def convert_many(code, inputs):
+        return model.convert_many(params, [(vsig, code) for vsig in inputs])
+    return convert_many
+
+
+def main():
+    corner = Corner()
+    currents = characterise.dac_currents(corner)
+    nominal = characterise.ramp_figures(corner, characterise.NOMINAL_CODE)
+    slopes = characterise.slope_table(currents, characterise.NOMINAL_CODE, nominal["slope_vus"])
+    params = model.ideal_params()
+    slope_params, misfit = characterise.model_slopes(slopes)
+    params.update(slope_params)
+
+    result = search(model_converter(params))
+    code = result.code
+    trimmed = nominal if code == characterise.NOMINAL_CODE else \
+        characterise.ramp_figures(corner, code)
+    steps = characterise.slope_table(currents, code, trimmed["slope_vus"])
+
+    print(f"trim_code = {code}")
+    print(f"slope_err_pct = {characterise.error_pct(trimmed['slope_vus']):.4f}")
+    print(f"slope_untrimmed_err_pct = {characterise.error_pct(nominal['slope_vus']):.4f}")
+    print(f"model_slope_err_pct = {100 * result.error:.4f}")
+    if code > 0:
+        print(f"slope_below_err_pct = {characterise.error_pct(steps[code - 1]):.4f}")
+    if code < 63:
+        print(f"slope_above_err_pct = {characterise.error_pct(steps[code + 1]):.4f}")
+    print(f"slope_law_misfit_pct = {misfit:.4f}")
+    print(f"ramp_inl_lsb = {trimmed['inl_lsb']:.4f}")
+    print(f"release_lsb = {trimmed['release_lsb']:.4f}")
+    print(f"reset_error_lsb = {trimmed['reset_error_lsb']:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SpiceError, TrimError, model.ModelError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,101 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import rampfit
+
+SLOPE = 78.125e3
+RELEASE = 640e-9
+SPAN = 0.8 / SLOPE
+
+
+def write_ramp(path, bow_lsb=0.0, slope=SLOPE, step=1e-9):
+    """A reset phase, a ramp from 1.2 V with a parabolic bow, and a second reset phase."""
+    # bow shaped so that its deviation from the line fitted over the whole ramp is bow_lsb at the ends
+    half = SPAN / 2
+    curve = bow_lsb * rampfit.LSB_V / (half ** 2 - half ** 2 / 3)
+    close = RELEASE + SPAN
+    end = close + 700e-9
+    with open(path, "w") as handle:
+        count = int(end / step) + 1
+        for i in range(count):
+            t = i * step
+            if t <= RELEASE or t > close:
+                ramp, rst = 1.2, 1.8
+            else:
+                x = t - RELEASE
+                ramp = 1.2 - slope * x + curve * ((x - half) ** 2 - half ** 2)
+                rst = 0.0
+            handle.write(f"{t:.9e} {ramp:.9e} {t:.9e} {rst:.9e}\n")
+
+
+class RampFitTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "ramp.txt")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def figures(self):
+        return rampfit.ramp_figures(*rampfit.read_waveform(self.path))
+
+    def test_straight_line(self):
+        write_ramp(self.path)
+        figures = self.figures()
+        self.assertAlmostEqual(figures["slope_vus"], 0.078125, delta=1e-6)
+        self.assertLess(figures["inl_lsb"], 0.005)
+        self.assertLess(figures["release_lsb"], 0.005)
+        self.assertLess(figures["reset_error_lsb"], 0.005)
+
+    def test_known_bow(self):
+        write_ramp(self.path, bow_lsb=0.3)
+        figures = self.figures()
+        self.assertAlmostEqual(figures["inl_lsb"], 0.3, delta=0.01)
+        self.assertAlmostEqual(figures["slope_vus"], 0.078125, delta=1e-5)
+
+    def test_factor_of_two(self):
+        write_ramp(self.path, slope=2 * SLOPE)
+        figures = self.figures()
+        self.assertAlmostEqual(figures["slope_vus"], 0.15625, delta=1e-6)
+        write_ramp(self.path, bow_lsb=0.6)
+        self.assertAlmostEqual(self.figures()["inl_lsb"], 0.6, delta=0.02)
+
+    def test_rising_ramp_fails(self):
+        write_ramp(self.path, slope=-SLOPE)
+        with self.assertRaises(rampfit.RampError):
+            self.figures()
+
+    def test_missing_file(self):
+        with self.assertRaises(rampfit.RampError):
+            rampfit.read_waveform(self.path)
+        script = os.path.join(os.path.dirname(__file__), "..", "benches", "rampfit.py")
+        result = subprocess.run([sys.executable, script, self.path], capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_garbled_file(self):
+        write_ramp(self.path)
+        with open(self.path) as handle:
+            lines = handle.readlines()
+        lines[500] = "1.0e-6 nan-ish 1.0e-6\n"
+        with open(self.path, "w") as handle:
+            handle.writelines(lines)
+        with self.assertRaises(rampfit.RampError):
+            rampfit.read_waveform(self.path)
+
+    def test_truncated_file(self):
+        write_ramp(self.path)
+        with open(self.path) as handle:
+            lines = handle.readlines()
+        with open(self.path, "w") as handle:
+            handle.writelines(lines[:5000])
+        with self.assertRaises(rampfit.RampError):
+            self.figures()
+
+
+if __name__ == "__main__":
+    unittest.main()
