@@ -37,9 +37,8 @@ Vdd vdda 0 {vdd}
 Vdd_mid vdda_mid 0 {vdd}
 Iref vdda iref 10u
 Rref_shunt vdda iref 1G
-xbias 0 iref nb isnk_a isnk_b bias
-Vsnk isnk_a 0 1
-Vsnk_b isnk_b 0 1
+xbias 0 iref nb isnk bias
+Vsnk isnk 0 1
 
 Vaz az 0 pwl(0 {vdd} 200n {vdd} 200.1n 0 1000n 0 1000.1n {vdd} 1640n {vdd} 1640.1n 0)
 

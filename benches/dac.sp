@@ -5,7 +5,7 @@
 Vdda vdda 0 {vdd}
 Iref vdda iref 10u
 Rref vdda iref 1g
-Xbias 0 iref nb isnk_a isnk_b bias
+Xbias 0 iref nb isnk bias
 Vref vref_src 0 1.2
 Rref_src vref_src vref 1k
 
@@ -26,7 +26,7 @@ Rt0 t0s t0 1k
 * reset open, c_int is open at dc, so the feedback resistor carries the dac current
 Vrst rst 0 0
 Xamp vdda 0 iref nb vref sum ramp opamp
-Xnet vdda 0 isnk_a rst t5 t4 t3 t2 t1 t0 sum ramp ramp_network
+Xnet vdda 0 isnk rst t5 t4 t3 t2 t1 t0 sum ramp ramp_network
 Vmeter ramp fb 0
 Rfb sum fb 100k
 

@@ -3,10 +3,10 @@ Inuslope control logic through d_cosim
 * bench pins, 100 ohm sources into 10 fF of pin load (estimated)
 vclk clk_src 0 pulse(0 {vddd} 4.95n 100p 100p 4.9n 10n)
 vrst rst_src 0 pwl(0 0 15n 0 15.1n {vddd})
-vstart start_src 0 pwl(0 0 21n 0 21.1n {vddd} 31n {vddd} 31.1n 0)
+vstart start_src 0 pwl(0 0 41n 0 41.1n {vddd} 51n {vddd} 51.1n 0)
 vsettle settle_src 0 0
-* ramp-start edge at 705 ns, so cmp rises 100.5 cycles after it
-vcmp cmp_src 0 pwl(0 0 1709.95n 0 1710.05n {vddd} 10990n {vddd} 10990.1n 0)
+* ramp-start edge at 725 ns, so cmp rises 100.5 cycles after it
+vcmp cmp_src 0 pwl(0 0 1729.95n 0 1730.05n {vddd} 11010n {vddd} 11010.1n 0)
 
 rclk clk_src clk 100
 rrst rst_src rst_n 100
@@ -54,7 +54,7 @@ cc0 c0 0 10f
 
 .control
 save az ramp_rst hold valid done under over c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-tran 0.1n 11.2u
+tran 0.1n 11.22u
 
 * a failed measure keeps its old value, so preset each one and check it
 let t_valid = -1

@@ -182,8 +182,9 @@ module logic_tb;
   endtask
 
   task automatic settle_extends_hold;
+    // settle passes a two-flop synchroniser, so hold outlasts it by two cycles
     convert(300.5 * Lsb, 10, 0);
-    check_phases(10, "settle for 10");
+    check_phases(12, "settle for 10");
     check_result(ideal_code(300.5), 0, 0, "settle for 10");
     @(negedge clk);
     convert(300.5 * Lsb, 2, 0);

@@ -10,9 +10,8 @@ comparator input-referred noise, estimate from .noise
 Vdd vdda 0 {vdd}
 Iref vdda iref 10u
 Rref_shunt vdda iref 1G
-xbias 0 iref nb isnk_a isnk_b bias
-Vsnk isnk_a 0 1
-Vsnk_b isnk_b 0 1
+xbias 0 iref nb isnk bias
+Vsnk isnk 0 1
 
 Vsig vsrc 0 dc 1.2 ac 1
 Rcol vsrc vin 5k

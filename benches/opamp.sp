@@ -22,7 +22,7 @@ Vb0 bits0 0 0
 * copy v: voltage injection
 Irefv vdda irefv 10u
 Rrefv vdda irefv 1g
-Xbiasv 0 irefv nbv isnkv sparev bias
+Xbiasv 0 irefv nbv isnkv bias
 Rrefv_src vref_src vrefv 1k
 Xampv vdda 0 irefv nbv vrefv sumv av opamp
 Xnetv vdda 0 isnkv 0 bits5 bits4 bits3 bits2 bits1 bits0 sumv bv ramp_network
@@ -40,7 +40,7 @@ Vinjv av bv dc 0 ac 1
 * copy i: current injection
 Irefi vdda irefi 10u
 Rrefi vdda irefi 1g
-Xbiasi 0 irefi nbi isnki sparei bias
+Xbiasi 0 irefi nbi isnki bias
 Rrefi_src vref_src vrefi 1k
 Xampi vdda 0 irefi nbi vrefi sumi ai opamp
 Xneti vdda 0 isnki 0 bits5 bits4 bits3 bits2 bits1 bits0 sumi bi ramp_network

@@ -17,7 +17,7 @@
 Vdda vdda 0 {vdd}
 Iref vdda iref 10u
 Rref vdda iref 1g
-Xbias 0 iref nb isnk_a isnk_b bias
+Xbias 0 iref nb isnk bias
 Vref vref_src 0 1.2
 Rref_src vref_src vref 1k
 
@@ -37,7 +37,7 @@ Rt0 t0s t0 1k
 Vrst rsts 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 100p} 0 {t_close} 0 {t_close + 100p} {vdd})
 Rrst rsts rst 1k
 
-Xcore vdda 0 iref nb isnk_a isnk_b vref rst t5 t4 t3 t2 t1 t0 ramp ramp_core
+Xcore vdda 0 iref nb isnk vref rst t5 t4 t3 t2 t1 t0 ramp ramp_core
 
 * ramp load: routing, and the comparator's input capacitor over its grounded one
 Crouting ramp 0 1p

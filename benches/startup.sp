@@ -6,7 +6,7 @@
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Iref vdda iref 10u
 Rref vdda iref 1g
-Xbias 0 iref nb isnk_a isnk_b bias
+Xbias 0 iref nb isnk bias
 Vref vref_src 0 pwl(0 0 1u 1.2)
 Rref_src vref_src vref 1k
 
@@ -19,7 +19,7 @@ Rt1 vdda t1 1k
 Rt0 0 t0 1k
 Rrst vdda rst 1k
 
-Xcore vdda 0 iref nb isnk_a isnk_b vref rst t5 t4 t3 t2 t1 t0 ramp ramp_core
+Xcore vdda 0 iref nb isnk vref rst t5 t4 t3 t2 t1 t0 ramp ramp_core
 
 * ramp load: routing, and the comparator's input capacitor over its grounded one
 Crouting ramp 0 1p

@@ -1,6 +1,6 @@
 * cascoded nmos bias of the 10 uA reference
 
-.subckt bias vssa iref nb isnk_a isnk_b
+.subckt bias vssa iref nb isnk
 
 * reference, four units of 2.5 uA
 * the resistor lifts the cascode gates (iref) 0.2 V above nb so the mirror devices keep their vdsat
@@ -15,11 +15,9 @@ Mr2 sr2 nb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 Mr3 sr3 nb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Mr4 sr4 nb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cascoded unit sinks, 2.5 uA each
-Mca isnk_a iref sa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascoded unit sink, 2.5 uA, for the trim dac reference
+Mca isnk iref sa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ma sa nb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Mcb isnk_b iref sb vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Mb sb nb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads
 Cw_nb nb vssa 20f

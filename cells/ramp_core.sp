@@ -1,8 +1,8 @@
 * ramp integrator core: op-amp, trim dac, c_int and reset switch
 
-.subckt ramp_core vdda vssa iref nb isnk_a isnk_b vref rst t5 t4 t3 t2 t1 t0 ramp
+.subckt ramp_core vdda vssa iref nb isnk vref rst t5 t4 t3 t2 t1 t0 ramp
 Xamp vdda vssa iref nb vref sum ramp opamp
-Xnet vdda vssa isnk_a rst t5 t4 t3 t2 t1 t0 sum ramp ramp_network
+Xnet vdda vssa isnk rst t5 t4 t3 t2 t1 t0 sum ramp ramp_network
 .ends
 
 * everything around the op-amp; the opamp bench breaks the loop at its ramp pin

@@ -241,10 +241,10 @@ module inuslope_model_run;
     out_fd = $fopen(output_path, "w");
     if (out_fd == 0) $fatal(1, "run: cannot write %0s", output_path);
 
-    // reset
+    // reset, then the two cycles of the reset synchroniser
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    @(negedge clk);
+    repeat (3) @(negedge clk);
 
     // conversions, back to back
     for (count = 0; count < MaxConversions; count++) begin

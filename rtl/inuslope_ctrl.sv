@@ -34,14 +34,35 @@ module inuslope_ctrl (
   logic       cmp_meta;
   logic       cmp_sync;
 
-  // comparator synchroniser
+  // reset synchroniser, asserted at once and released on a clock edge
+  logic rst_meta_n;
+  logic rst_sync_n;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cmp_meta <= 1'b0;
-      cmp_sync <= 1'b0;
+      rst_meta_n <= 1'b0;
+      rst_sync_n <= 1'b0;
     end else begin
-      cmp_meta <= cmp;
-      cmp_sync <= cmp_meta;
+      rst_meta_n <= 1'b1;
+      rst_sync_n <= rst_meta_n;
+    end
+  end
+
+  // comparator and settle synchronisers
+  logic settle_meta;
+  logic settle_sync;
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      cmp_meta    <= 1'b0;
+      cmp_sync    <= 1'b0;
+      settle_meta <= 1'b0;
+      settle_sync <= 1'b0;
+    end else begin
+      cmp_meta    <= cmp;
+      cmp_sync    <= cmp_meta;
+      settle_meta <= settle;
+      settle_sync <= settle_meta;
     end
   end
 
@@ -50,8 +71,8 @@ module inuslope_ctrl (
   // that ends its cycle if cmp_sync was high during that cycle, so a cmp rise
   // at time t after the ramp-start edge gives code floor(t / T) + 2 (a rise
   // exactly on an edge is taken by the next one).
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       phase    <= IDLE;
       timer    <= '0;
       count    <= '0;
@@ -96,7 +117,7 @@ module inuslope_ctrl (
         HOLD: begin
           if (timer != 6'(HoldCycles - 1)) begin
             timer <= timer + 6'd1;
-          end else if (!settle) begin
+          end else if (!settle_sync) begin
             phase    <= RAMP;
             hold     <= 1'b0;
             ramp_rst <= 1'b0;
