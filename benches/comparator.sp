@@ -48,14 +48,16 @@ xfull vdda 0 iref nb az cmp_full slot vsig=0.8
 
 .save v(az) v(cmp_zero) v(cmp_mid) v(cmp_full) i(vdd_mid)
 + v(xzero.vin) v(xzero.ramp) v(xmid.vin) v(xmid.ramp) v(xfull.vin) v(xfull.ramp)
-+ v(xfull.xdut.tail) v(xfull.xdut.d1) v(xfull.xdut.pout)
-+ v(xzero.xdut.tail) v(xzero.xdut.d1) v(xzero.xdut.pout)
-+ @m.xfull.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xfull.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xfull.xdut.xm4.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xfull.xdut.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xzero.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xzero.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xzero.xdut.xcore.tail) v(xzero.xdut.xcore.d1) v(xzero.xdut.pout) v(xzero.xdut.cso)
++ v(xfull.xdut.xcore.tail) v(xfull.xdut.xcore.d1) v(xfull.xdut.pout)
++ @m.xzero.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xzero.xdut.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xzero.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xzero.xdut.xcore.xm6.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xfull.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xfull.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xfull.xdut.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xfull.xdut.xcore.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
 
 .csparam vsup = {vdd}
 
@@ -63,10 +65,19 @@ xfull vdda 0 iref nb az cmp_full slot vsig=0.8
 tran 0.2n 2600n
 let half = vsup / 2
 let lsb = 0.78125m
-let p_nom = 14 * lsb
 
-* offset: the static trip of conversion 2 (slow ramp) against vin, less the nominal pedestal;
-* the slow slope leaves a lag of about 0.3 mV that is the same in every sample
+* designed pedestal without mismatch at each corner (1.7, 1.8 and 1.9 V), in volts
+let p_nom = 13.63 * lsb
+if vsup < 1.75
+  let p_nom = 13.60 * lsb
+end
+if vsup > 1.85
+  let p_nom = 14.23 * lsb
+end
+
+* static trip from conversion 2 (slow ramp), whose lag is the same in every sample;
+* a slot counts as converted when cmp is low at the end of each hold and rises exactly once
+let n_ok = 0
 foreach lev zero mid full
   let v_low1 = -1
   let v_low2 = -1
@@ -76,14 +87,23 @@ foreach lev zero mid full
   let t_c2 = -1
   meas tran t_c1 when v(cmp_$lev)=half rise=1 from=240n to=1000n
   meas tran t_c2 when v(cmp_$lev)=half rise=1 from=1680n to=2600n
-  if (v_low1 < 0.1) & (v_low2 < 0.1) & (t_c1 > 0) & (t_c2 > 0)
+  if (t_c1 > 0) & (t_c2 > 0)
+    let s1 = t_c1 + 2n
+    let s2 = t_c2 + 2n
+    let h1 = -1
+    let h2 = -1
+    meas tran h1 min v(cmp_$lev) from=$&s1 to=1000n
+    meas tran h2 min v(cmp_$lev) from=$&s2 to=2600n
+    if (v_low1 > -0.5) & (v_low1 < 0.1) & (v_low2 > -0.5) & (v_low2 < 0.1) & (h1 > half) & (h2 > half)
+      let n_ok = n_ok + 1
+    end
     let v_r2 = -1
     let v_i2 = -1
+    let v_i1 = -1
     meas tran v_r2 find v(x{$lev}.ramp) at=$&t_c2
     meas tran v_i2 find v(x{$lev}.vin) at=$&t_c2
-    let trip = v_r2 - v_i2
-    let v_i1 = -1
     meas tran v_i1 find v(x{$lev}.vin) at=$&t_c1
+    let trip = v_r2 - v_i2
     let over = v(x{$lev}.ramp) - v_i1 - trip
     let t_r1 = -1
     meas tran t_r1 when over=0 fall=1 from=240n to=1000n
@@ -96,61 +116,74 @@ foreach lev zero mid full
       let ped_{$lev} = ped
       echo "delay_{$lev}_ns = $&delay"
       echo "offset_{$lev}_mv = $&offset"
-      echo "pedestal_{$lev}_lsb = $&ped"
     end
   end
 end
 
-if length(off_mid) > 0
-  echo "offset_mv = $&off_mid"
-  echo "delay_ns = $&delay_mid"
-end
-if length(ped_zero) > 0
+if length(off_zero) > 0
+  echo "offset_mv = $&off_zero"
   echo "pedestal_lsb = $&ped_zero"
 end
+if length(delay_mid) > 0
+  echo "delay_ns = $&delay_mid"
+end
+let converted = 0
+if n_ok = 3
+  let converted = 1
+end
+echo "converted = $&converted"
 
-* headroom of the preamp at the full-scale decision, and of the pair at the end of auto-zero
+* headroom: the pair and tail at the full-scale decision, the pair, load and second stage at
+* the end of auto-zero with zero input
 if length(delay_full) > 0
   meas tran t_cf when v(cmp_full)=half rise=1 from=240n to=1000n
-  let m1 = v(xfull.xdut.d1) - v(xfull.xdut.tail) - @m.xfull.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-  let m2 = v(xfull.xdut.pout) - v(xfull.xdut.tail) - @m.xfull.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-  let m4 = vsup - v(xfull.xdut.pout) - @m.xfull.xdut.xm4.msky130_fd_pr__pfet_01v8[vdsat]
-  let mt = v(xfull.xdut.tail) - @m.xfull.xdut.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+  let m1 = v(xfull.xdut.xcore.d1) - v(xfull.xdut.xcore.tail) - @m.xfull.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+  let m2 = v(xfull.xdut.pout) - v(xfull.xdut.xcore.tail) - @m.xfull.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+  let m4 = vsup - v(xfull.xdut.pout) - abs(@m.xfull.xdut.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+  let mt = v(xfull.xdut.xcore.tail) - @m.xfull.xdut.xcore.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+  let z1 = v(xzero.xdut.xcore.d1) - v(xzero.xdut.xcore.tail) - @m.xzero.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+  let z4 = vsup - v(xzero.xdut.pout) - abs(@m.xzero.xdut.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+  let z5 = v(xzero.xdut.cso) - @m.xzero.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+  let z6 = vsup - v(xzero.xdut.cso) - abs(@m.xzero.xdut.xcore.xm6.msky130_fd_pr__pfet_01v8[vdsat])
+  let a1 = -1
+  let a2 = -1
+  let a4 = -1
+  let at = -1
+  let b1 = -1
+  let b4 = -1
+  let b5 = -1
+  let b6 = -1
   meas tran a1 find m1 at=$&t_cf
   meas tran a2 find m2 at=$&t_cf
   meas tran a4 find m4 at=$&t_cf
   meas tran at find mt at=$&t_cf
-  let worst = a1
-  if a2 < worst
-    let worst = a2
-  end
-  if a4 < worst
-    let worst = a4
-  end
-  if at < worst
-    let worst = at
-  end
-  let z1 = v(xzero.xdut.d1) - v(xzero.xdut.tail) - @m.xzero.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-  let z2 = v(xzero.xdut.pout) - v(xzero.xdut.tail) - @m.xzero.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
   meas tran b1 find z1 at=1639n
-  meas tran b2 find z2 at=1639n
-  if b1 < worst
-    let worst = b1
+  meas tran b4 find z4 at=1639n
+  meas tran b5 find z5 at=1639n
+  meas tran b6 find z6 at=1639n
+  let worst = a1
+  let found = 1
+  foreach m a1 a2 a4 at b1 b4 b5 b6
+    if $m < -0.9
+      let found = 0
+    end
+    if $m < worst
+      let worst = $m
+    end
   end
-  if b2 < worst
-    let worst = b2
+  if found = 1
+    let worst = worst / 1m
+    echo "vds_margin_mv = $&worst"
   end
-  let worst = worst / 1m
-  echo "vds_margin_mv = $&worst"
 end
 
-* mean current of one comparator over conversion 2, and during auto-zero
+* mean current of one comparator over conversion 2
 let i_mid = -i(vdd_mid)
+let idd_conv = -1
 meas tran idd_conv avg i_mid from=1000n to=2600n
-meas tran idd_az avg i_mid from=1300n to=1640n
-let idd_ua = idd_conv / 1u
-let idd_az_ua = idd_az / 1u
-echo "idd_ua = $&idd_ua"
-echo "idd_az_ua = $&idd_az_ua"
+if idd_conv > 0
+  let idd_ua = idd_conv / 1u
+  echo "idd_ua = $&idd_ua"
+end
 .endc
 .end

@@ -170,6 +170,14 @@ def conversion_deck(corner, vsig, code, whole=False, late=0.0):
                      LEVELS)
 
 
+def conversion_error(raw):
+    """Worst error in codes of the inputs against ideal, codes taken relative to a zero input."""
+    missing = [name for name in ("zero", "low", "high") if name not in raw]
+    if missing:
+        raise SpiceError(f"no raw code for {', '.join(missing)}")
+    return max(abs(raw[name] - raw["zero"] - INPUTS_LSB[name]) for name in ("low", "high"))
+
+
 def trimmed_model(corner):
     currents = characterise.dac_currents(corner)
     nominal = characterise.ramp_figures(corner, characterise.NOMINAL_CODE)
@@ -199,7 +207,6 @@ def main():
         if over or (under and name != "above"):
             raise SpiceError(f"conversion {name} flagged {'over' if over else 'under'}")
     zero = raw["zero"]
-    errors = [abs(raw[name] - zero - INPUTS_LSB[name]) for name in ("low", "high")]
     modelled = model.convert_many(params, [(INPUTS_LSB[name] * LSB_V, code)
                                            for name in ("zero", "low", "high")])
     transistor = [raw["zero"], raw["low"], raw["high"]]
@@ -209,7 +216,7 @@ def main():
         print(f"raw_{name}_code = {raw[name]:.0f}")
     print(f"zero_code = {zero:.0f}")
     print(f"above_reset_codes = {zero - raw['above']:.0f}")
-    print(f"err_codes = {max(errors):.2f}")
+    print(f"err_codes = {conversion_error(raw):.2f}")
     print(f"model_diff_codes = {max(abs(a - b) for a, b in zip(modelled, transistor)):.0f}")
     if corner.name == "tt":
         late = need(results["convert_late"][0], "raw_code")[0]

@@ -8,8 +8,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import model  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from model import model  # noqa: E402
 
 RTL = ROOT / "rtl" / "inuslope_ctrl.sv"
 MODEL = ROOT / "model" / "inuslope_model.sv"

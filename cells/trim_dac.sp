@@ -1,4 +1,4 @@
-* six-bit trim dac, cascoded pmos sources into the summing node
+* six-bit trim dac, typed out by cells/gen_trim_dac.py
 
 .subckt trim_dac vdda vssa pcas t5 t4 t3 t2 t1 t0 out
 

@@ -1,11 +1,8 @@
 import math
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import model  # noqa: E402
+from model import model
 
 LSB = model.LSB
 CLOCK = 10e-9

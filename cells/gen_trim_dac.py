@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Types out cells/trim_dac.sp: the hand-kept part below, then the 63 binary units."""
+
+from pathlib import Path
+
+HEAD = """\
+
+.subckt trim_dac vdda vssa pcas t5 t4 t3 t2 t1 t0 out
+
+* reference, 362 unit fingers at 2.5 uA so a unit carries about 6.9 nA
+* wide devices are built of 1 um fingers, since the models are binned by finger width
+* and a single wide device would not track the units
+* the resistor drop sets the source devices' vsd, as in the nmos bias
+XRself pb pcas vssa sky130_fd_pr__res_high_po w=0.35 l=85
+Mrc1 pb pcas xr1 vdda sky130_fd_pr__pfet_01v8 w=181 l=2 nf=181 ad=52.49 as=52.49 pd=467 ps=467
+Mrc2 pb pcas xr2 vdda sky130_fd_pr__pfet_01v8 w=181 l=2 nf=181 ad=52.49 as=52.49 pd=467 ps=467
+Mr1 xr1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=181 l=8 nf=181 ad=52.49 as=52.49 pd=467 ps=467
+Mr2 xr2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=181 l=8 nf=181 ad=52.49 as=52.49 pd=467 ps=467
+
+* fixed part, 196 units
+Mfc1 out pcas xf1 vdda sky130_fd_pr__pfet_01v8 w=49 l=2 nf=49 ad=14.21 as=14.21 pd=126.4 ps=126.4
+Mfc2 out pcas xf2 vdda sky130_fd_pr__pfet_01v8 w=49 l=2 nf=49 ad=14.21 as=14.21 pd=126.4 ps=126.4
+Mfc3 out pcas xf3 vdda sky130_fd_pr__pfet_01v8 w=49 l=2 nf=49 ad=14.21 as=14.21 pd=126.4 ps=126.4
+Mfc4 out pcas xf4 vdda sky130_fd_pr__pfet_01v8 w=49 l=2 nf=49 ad=14.21 as=14.21 pd=126.4 ps=126.4
+Mf1 xf1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=49 l=8 nf=49 ad=14.21 as=14.21 pd=126.4 ps=126.4
+Mf2 xf2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=49 l=8 nf=49 ad=14.21 as=14.21 pd=126.4 ps=126.4
+Mf3 xf3 pb vdda vdda sky130_fd_pr__pfet_01v8 w=49 l=8 nf=49 ad=14.21 as=14.21 pd=126.4 ps=126.4
+Mf4 xf4 pb vdda vdda sky130_fd_pr__pfet_01v8 w=49 l=8 nf=49 ad=14.21 as=14.21 pd=126.4 ps=126.4
+
+* bit switches
+* a cleared bit pulls its cascode gates to vdda, so its units are simply off
+* long switches, since their leakage into pcas at ff_hot moved every unit by half a step
+Mon5 cg5 t5 pcas vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Moff5 cg5 t5 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mon4 cg4 t4 pcas vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Moff4 cg4 t4 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mon3 cg3 t3 pcas vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Moff3 cg3 t3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mon2 cg2 t2 pcas vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Moff2 cg2 t2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mon1 cg1 t1 pcas vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Moff1 cg1 t1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mon0 cg0 t0 pcas vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Moff0 cg0 t0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+"""
+
+UNIT = ("Mc{bit}_{index} out cg{bit} x{bit}_{index} vdda sky130_fd_pr__pfet_01v8 w=1 l=2 "
+        "ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+        "Mu{bit}_{index} x{bit}_{index} pb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 "
+        "ad=0.29 as=0.29 pd=2.58 ps=2.58\n")
+
+TAIL = """\
+* wire loads
+Cw_pb pb vssa 50f
+Cw_out out vssa 50f
+.ends
+"""
+
+
+def netlist():
+    text = "* six-bit trim dac, typed out by cells/gen_trim_dac.py\n" + HEAD + "\n"
+    for bit in reversed(range(6)):
+        count = 1 << bit
+        text += f"* bit {bit}, {count} unit{'s' if count > 1 else ''}\n"
+        text += "".join(UNIT.format(bit=bit, index=index) for index in range(1, count + 1))
+        text += "\n"
+    return text + TAIL
+
+
+if __name__ == "__main__":
+    Path(__file__).with_name("trim_dac.sp").write_text(netlist())

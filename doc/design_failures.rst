@@ -1,0 +1,92 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. All were met in schematic simulation.
+
+PMOS levels of the plan
+-----------------------
+The op-amp's NMOS pair sat in triode at ss_cold with a long-channel mirror. The plan's pfet_01v8
+diode drops (0.72, 0.81 and 0.60 V) were those of short devices. A 4/1 diode at 2 uA drops
+1.09 V at tt, 1.18 V at ss_cold and 0.99 V at ff_hot. The op-amp mirror and second stage use
+L = 0.5, which keeps the pair 62 mV above vdsat at ss_cold with 70.7 dB of gain.
+
+DAC units four times too strong
+-------------------------------
+The first DAC units carried 30 nA instead of 6.9 nA. The models are binned by finger width, so a
+1 um unit did not track one wide reference device. The reference and the fixed part are now
+built of 1 um fingers (nf equal to W) and match the units.
+
+Half-size bit steps at ff_hot
+-----------------------------
+Off-leakage of short bit switches flowed into pcas and starved the reference. The bit switches
+are now L = 1.
+
+Loop-gain probe showing -225 degrees
+------------------------------------
+The two copies of the double-injection probe shared the 1 kOhm VREF node, so the current
+injection of one reached the other. Each copy has its own VREF resistor.
+
+Wrong operating point of the loop-gain bench
+--------------------------------------------
+The DC servo that sets the output level found a summing node at -4 V. Its transconductance was
+lowered to 1 mA/V and a nodeset added. The output levels now land within 1.6 mV of target.
+
+Ramp release ringing
+--------------------
+The release disturbance was 0.51 LSB at tt and 0.86 LSB at ff_hot, because the reset switch's
+channel charge kicked the loop into ringing. Half-size dummy switches on the summing node and a
+nulling resistor of about 6.5 kOhm with Cc near 0.8 pF brought it to about 0.1 LSB.
+
+Slow reset after a full ramp
+----------------------------
+With a 6/0.15 PMOS (2.4 kOhm) the ramp was still 0.082 LSB off 650 ns after reset closed at
+ss_cold, since the first 200 ns were slower than R_on times C. An 8/0.15 PMOS with a 4/0.15
+NMOS (about 1.8 kOhm at ss_cold) leaves 0.0024 LSB.
+
+Comparator offset over mismatch
+-------------------------------
+The first comparator had an offset sigma of 1.35 mV at tt and 1.97 mV at ss_cold over 30
+samples, and 5 and 6 samples did not convert. Its preamp gain of 40 to 75 turns the pair's
+mismatch into 100 to 300 mV at its output, far from balance, so the stored operating point is
+nonlinear and moves with the decision common mode. The redesign is recorded in signoff/pending
+until it meets the row.
+
+Comparator pedestal and delay across corners
+--------------------------------------------
+The pedestal spread by 2.4 LSB across corners because the output inverter's threshold did not
+follow the sink's stored gate level. The inverter's NMOS now has the sink's W/L. A large
+inverter NMOS loaded the common-source node and gave 40 to 70 ns of delay; a small one gives 20
+to 40 ns. The pair was in triode at ss_cold during auto-zero with 6/0.3 loads of 1.05 V
+threshold; 16/0.5 loads and a 12/1 pair meet the 50 mV margin.
+
+Top-level ramp 8.6% fast
+------------------------
+In the first whole-circuit run the ramp fell at 84.8 V/ms where the ramp bench gave 78.0 V/ms.
+The cosim library drives no outputs at the operating point, so the integrator started open,
+the DAC cascodes collapsed, and the DAC's gate line (tens of pF on 2.5 uA) was still
+recovering a microsecond later. The convert decks now start from the reset operating point
+(.ic on RAMP and the summing node). The startup bench shows the same line settling in 4.4 us
+after power-up at tt.
+
+Unsynchronised settle and reset release
+---------------------------------------
+The flow's timing showed settle feeding the phase logic directly and rst_n released without a
+synchroniser, so a change near a clock edge could split the phase flops. Both now pass two
+flops. The benches start a conversion after the reset synchroniser has released.
+
+Library named .so by vlnggen
+----------------------------
+ngspice vlnggen names its library after the first argument ending in .v, so SystemVerilog
+sources gave a hidden file ".so", and a failed build left the old library in place. The make
+rule builds in its own folder, renames the result and deletes the target first.
+
+Cancelled comparator events in the model
+----------------------------------------
+Icarus fired a cmp change that a new auto-zero should have cancelled, because a
+fork/join_none inside an automatic task read the wrong captured tag. The model now uses a
+tagged nonblocking update.
+
+Asynchronous input bound in the flow
+------------------------------------
+Post-CTS repair stopped at -1.2 ns of setup from settle, because a half-period bound also
+counts the 3 ns input delay and the clock latency. The bound is one period.

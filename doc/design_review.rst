@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading concrete failing cases through it. A
+second review of the plan added S1 and S2. Each case below names the run or test that now
+covers it. Figures are from the schematic runs listed in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ss_cold, preamp gates auto-zeroed to their own drains sit near 0.89 V, and a
+       full-scale input pulls them below one NMOS Vgs, so the pair cuts off.
+     - blocking
+     - Gates auto-zeroed to VREF, preamp offset stored on the auto-zeroed common-source
+       stage, k near 0.4, one NMOS tail.
+     - comparator bench at zero, mid and full scale at every corner, with vds_margin_mv;
+       row cmp_offset_sigma (open, see signoff/pending).
+   * - R2
+     - A small offset on the tripped side holds cmp high through hold, and an edge-triggered
+       latch then reads 1023 with OVER.
+     - blocking
+     - Designed pedestal of about 14 LSB on the VIN-side gate as az falls, a level latch at
+       the first synchronised count with cmp high, UNDER when cmp is high at the end of hold.
+     - comparator bench (pedestal_lsb, delays); rows zero_code (10 to 30) and above_reset of
+       the convert bench; logic bench cases with cmp high from hold.
+   * - R3
+     - Three whole conversions on about 570 devices take 13 to 21 minutes a corner.
+     - blocking
+     - Fixed part of the DAC as wide devices, conversions run in parallel from the reset
+       operating point and read at VALID, one whole conversion at tt only.
+     - wall times of the convert bench and of CI, in the README.
+   * - R4
+     - The last bit decision can leave a whole step, -0.77% with the other terms.
+     - serious
+     - The search ends by comparing c and c + 1 and keeping the nearer. Four inputs a quarter
+       LSB apart near 10% and near 90%.
+     - tests/test_trim.py (exact codes 32.9 and 40.2 give 33 and 40, both orders, a bowed
+       ramp, garbled codes); trim bench prints the slope error at trim_code - 1 and + 1.
+   * - R5
+     - Cap high at ss_cold and a shunt beside IREF push the needed trim past code 63.
+     - serious
+     - 30 x 30 um MIM units, DAC law of about -13.3% to +14.6% around code 30, IREF with
+       1 GOhm beside it.
+     - row trim_range (codes 3 to 60). The search picks 4 at ff_hot and 61 at ss_cold, so the
+       row is open: about 1% of slope is left at the top.
+   * - R6
+     - A 7.2 kOhm reset switch leaves RAMP rising through hold after a full ramp.
+     - serious
+     - PMOS-dominant gate, 8/0.15 PMOS with 4/0.15 NMOS, about 1.8 kOhm at ss_cold.
+     - row reset_recovery (reset_error_lsb at most 0.1 LSB, every corner).
+   * - R7
+     - With a zero-input code of 5, inputs near full scale cross after the 1024-count window.
+     - serious
+     - The count stays 10 bits. "All 1024 codes" are the raw codes. The first codes after 0
+       can never occur, since no crossing comes before the ramp start and comparator delay,
+       so the model bench must ask for a transition at every raw code from the first
+       reachable one.
+     - model bench, not built yet (signoff/pending).
+   * - R8
+     - At tt a trimmed slope of -0.6% and a 100.5 LSB input give an error of 1.5 codes.
+     - serious
+     - Inputs of 20.5 and 80.5 LSB, trimmed slope within 0.3% at tt.
+     - rows convert_tt and convert_all; the trimmed slope at tt is -0.12%.
+   * - R9
+     - The op-amp's first stage was said to lack headroom at ss_cold.
+     - not a fault
+     - The plan's PMOS diode levels were those of short devices. A 4/1 pfet_01v8 diode at
+       2 uA drops 1.09 V at tt and 1.18 V at ss_cold, so the mirror uses L = 0.5 and the
+       pair keeps 62 mV above vdsat at ss_cold.
+     - opamp bench, vds_margin_mv at output levels 1.2, 0.8 and 0.4 V.
+   * - S1
+     - A pixel whose signal arrives 300 ns after az falls is still at its reset level when
+       the ramp passes the pedestal, and reads as zero with no flag.
+     - serious
+     - Input SETTLE keeps the control in hold while high (through a two-flop
+       synchroniser). Output HOLD marks the window in which VIN may move.
+     - logic bench (settle held 10 cycles gives a 12-cycle hold); row late_input of the
+       convert bench at tt, a transistor conversion whose input falls 300 ns into hold.
+   * - S2
+     - A 5 kOhm switch cannot settle the ramp in the 65 cycles between back-to-back
+       conversions, and no row checked it.
+     - serious
+     - R_on near 1.8 kOhm at ss_cold, under the 3 kOhm asked.
+     - row reset_recovery, 0.1 LSB at every corner.

@@ -1,0 +1,47 @@
+import pytest
+
+from benches import characterise
+from benches.convert_bench import conversion_error
+from benches.spicerun import SpiceError
+
+
+def test_slope_table_scales_by_current():
+    slopes = characterise.slope_table({0: 1.0, 30: 1.5, 63: 2.0}, 30, 0.078)
+    assert slopes[30] == pytest.approx(0.078)
+    assert slopes[63] == pytest.approx(0.104)
+    assert slopes[0] == pytest.approx(0.052)
+
+
+def test_model_slopes_of_a_linear_law():
+    slopes = {code: 0.07 + 0.0003 * code for code in range(64)}
+    params, misfit = characterise.model_slopes(slopes)
+    assert params["S0"] == pytest.approx(70000.0)
+    assert params["S_bit0"] == pytest.approx(300.0)
+    assert params["S_bit5"] == pytest.approx(9600.0)
+    assert misfit == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_slopes_misfit_of_a_bent_law():
+    slopes = {code: 0.07 + 0.0003 * code + 1e-6 * code * code for code in range(64)}
+    _, misfit = characterise.model_slopes(slopes)
+    assert misfit > 0.1
+
+
+def test_error_sign():
+    assert characterise.error_pct(0.078125 * 1.01) == pytest.approx(1.0)
+    assert characterise.error_pct(0.078125 * 0.98) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("raw, worst", [
+    ({"zero": 20, "low": 41, "high": 101}, 0.5),
+    ({"zero": 20, "low": 43, "high": 101}, 2.5),
+    ({"zero": 20, "low": 41, "high": 104}, 3.5),
+    ({"zero": 22, "low": 41, "high": 101}, 1.5),
+])
+def test_conversion_error(raw, worst):
+    assert conversion_error(raw) == pytest.approx(worst)
+
+
+def test_conversion_error_missing_code():
+    with pytest.raises(SpiceError):
+        conversion_error({"zero": 20, "high": 101})
