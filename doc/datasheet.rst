@@ -1,0 +1,279 @@
+Inuslope datasheet
+==================
+
+Inuslope is a 10-bit single-slope column ADC macro for CMOS image sensors on SKY130. It runs
+from 1.7 V to 1.9 V between -20 C and 85 C. A trimmed Miller integrator makes a falling ramp
+from 1.2 V to 0.4 V in 1024 cycles of a 100 MHz clock, so one LSB is 0.78125 mV. An
+auto-zeroed comparator compares the ramp with the column input, and the control logic latches
+the count at which the comparator is first seen high. A six-bit current DAC trims the slope;
+the trim code is set at test from conversions near 10% and 90% of full scale.
+
+Every figure in this datasheet comes from schematic simulation (no block is drawn yet) in one
+whole ``signoff run signoff/inuslope.toml`` on commit 87b29d1, except where a row names the
+model or the routed logic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C,
+resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - 1.7 V to 1.9 V
+     - analog supply and ground
+   * - VDDD, VSSD
+     - supply
+     - 1.7 V to 1.9 V
+     - logic supply and ground
+   * - IREF
+     - in
+     - about 0.94 V at tt
+     - 10 uA reference current, sunk by the bias network
+   * - VREF
+     - in
+     - 1.2 V
+     - integrator reference, reset level and auto-zero level
+   * - VIN
+     - in
+     - reset level, then down by the signal
+     - column input; the signal is its fall after auto-zero
+   * - RAMP
+     - out
+     - 1.2 V to 0.4 V
+     - ramp, for test and for a later shared-ramp array
+   * - TRIM[5:0]
+     - in
+     - CMOS, static
+     - slope trim code
+   * - CLK
+     - in
+     - 100 MHz
+     - conversion clock
+   * - RST_N
+     - in
+     - CMOS
+     - asynchronous reset, released through a two-flop synchroniser
+   * - START
+     - in
+     - CMOS
+     - starts a conversion from idle; ignored while converting
+   * - SETTLE
+     - in
+     - CMOS
+     - keeps the control in hold while high, after the four hold cycles
+   * - CODE[9:0]
+     - out
+     - CMOS
+     - raw code, held until the next START
+   * - VALID, DONE
+     - out
+     - CMOS
+     - code latched; one-cycle pulse at the end of the conversion
+   * - UNDER, OVER
+     - out
+     - CMOS
+     - comparator high at the end of hold (code 0); no crossing in the ramp (code 1023)
+   * - HOLD
+     - out
+     - CMOS
+     - high during hold, the window in which VIN moves to its signal level
+
+Operation
+---------
+
+A conversion runs through four phases. Counts are cycles of CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - az
+     - ramp reset
+     - Count
+   * - auto-zero
+     - 64
+     - high
+     - closed
+     - cleared; VIN sits at its reset level
+   * - hold
+     - 4, longer while SETTLE is high
+     - low
+     - closed
+     - cleared; VIN moves to its signal level
+   * - ramp
+     - 1024
+     - low
+     - open
+     - counts every clock; the first count with the synchronised comparator high is latched
+   * - done
+     - 1
+     - low
+     - closed
+     - DONE pulses; with no latch, CODE is 1023 with OVER
+
+During auto-zero both comparator gates are switched to VREF while the preamplifier is closed in
+unity gain, so its offset is stored on the RAMP-side input capacitor, and the common-source
+stage stores its own trip point. As auto-zero ends, a small capacitor steps the input side down
+by a pedestal of about 14 LSB, so the comparator is firmly low when the ramp starts.
+
+A comparator rise t after the ramp starts gives raw code floor(t / 10 ns) + 2, the two counts
+being the synchroniser. A zero input reads raw code 20 at every corner (pedestal, comparator
+delay and synchroniser). Product codes are raw codes minus the zero-input code, so the usable
+input range is 0 to 1003 LSB. An input above the reset level reads below 20.
+
+Characteristics
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Conversion error at 0, 20.5 and 80.5 LSB, trimmed (codes)
+     - 1 at tt, 2 elsewhere
+     - 0.5
+     - 0.5
+     - 0.5
+   * - Zero-input raw code
+     - 10 to 30
+     - 20
+     - 20
+     - 20
+   * - Ramp INL, 1.2 V to 0.4 V, trimmed (LSB)
+     - at most 0.5
+     - 0.084
+     - 0.117
+     - 0.107
+   * - Slope error with the procedure's code (%)
+     - within 0.75
+     - -0.12
+     - 0.17
+     - 0.15
+   * - Slope error one code below and above (%)
+     - reported
+     - -0.56, 0.33
+     - -0.21, 0.55
+     - -0.37, 0.66
+   * - Slope error untrimmed, code 30 (%)
+     - reported
+     - -0.12
+     - -11.55
+     - 13.54
+   * - Trim code chosen
+     - 3 to 60
+     - 30
+     - 61
+     - 4
+   * - Ramp recovery 65 cycles after a full ramp (LSB)
+     - at most 0.1
+     - 0.0005
+     - 0.0022
+     - 0.0003
+   * - Start-up, supply at 90% to RAMP within 1 mV (us)
+     - at most 20
+     - 4.37
+     - 5.29
+     - 3.48
+   * - Op-amp phase margin with its integrator load (deg)
+     - at least 60
+     - 72.3
+     - 81.3
+     - 63.9
+   * - Op-amp DC gain, worst of 1.2, 0.8 and 0.4 V out (dB)
+     - 70 (design target)
+     - 78.5
+     - 70.7
+     - 79.0
+   * - Op-amp unity-gain frequency (MHz)
+     - reported
+     - 16.8
+     - 17.4
+     - 15.9
+   * - Comparator offset sigma at zero, mid and full-scale common mode, 30 samples (mV)
+     - at most 0.5
+     - 0.056, 0.095, 0.200
+     - 0.054, 0.091, 0.194
+     - not run
+   * - Comparator delay at zero and full scale (ns)
+     - reported
+     - 35.9, 36.4
+     - 39.3, 39.9
+     - 33.6, 33.8
+   * - Pedestal (LSB)
+     - 12 to 16
+     - 13.6
+     - 13.6
+     - 14.2
+   * - Auto-zero loop phase margin, worse of two loops (deg)
+     - at least 60
+     - 86.5
+     - 87.0
+     - 85.4
+   * - Input noise, estimate from .noise (uV rms)
+     - at most 250 (stretch)
+     - 346
+     - 297
+     - 423
+   * - Analog supply current, mean over a conversion, IREF included (uA)
+     - at most 250
+     - 66.4
+     - not run
+     - not run
+
+The op-amp's phase margin lies in the range of the two-stage Miller op-amps of Performance
+Driven Design of Two-Stage CMOS Op-Amp Using Bio-Inspired Dung Beetle Optimization Algorithm
+(section 4, Table 2: 59.8 to 74.9 degrees, 74.8 to 79.8 dB) and of Performance Driven
+Optimization of CMOS Based Two Stage Operational Amplifier Using Metaheuristic Algorithms
+(section V, Table 3: 65.0 to 73.9 degrees). Its unity-gain frequency is lower by design: it
+drives 20 pF of integrator and about 2 pF of load at 40 uA.
+
+The noise estimate misses its stretch limit. It comes from .noise at the auto-zero operating
+point, because ngspice's devices make no noise in transient, and it leaves out the ramp's own
+noise.
+
+.. image:: ramp_inl.png
+
+Residual of the trimmed ramp from its best-fit line at the three corners. The only visible
+term is the release transient in the first cycles. Drawn by doc/plots.py from the trim bench's
+waveforms of the run above.
+
+.. image:: trim_range.png
+
+Slope error against trim code at the three corners, scaled from the simulated code-30 ramp by
+the DAC currents of the same run. Drawn by doc/plots.py.
+
+Slope trim
+----------
+
+The tester procedure (trim/trim.py) needs only a converter that returns raw codes for a batch of
+inputs at a trim code. It converts four inputs a quarter LSB apart near 10% of full scale
+(102.0 to 102.75 LSB) and four near 90% (921.0 to 921.75 LSB), and estimates the slope error
+from the difference of the mean codes. It first checks that codes 0 and 63 bracket the nominal
+slope, then sets the bits from the top down, keeping a bit while the ramp is still slower than
+nominal, and ends by comparing the final code with the next one up and keeping the nearer. A
+ramp that overflows on the 90% inputs counts as slower than nominal. A garbled or missing code,
+codes that fall as the input rises, a slope that does not rise with the code, or a nominal slope
+outside the trim range stop the procedure with an error and no code.
+
+In CI the procedure runs on the real-number model, whose slope per trim code comes from the
+transistors at the same corner: the DAC current at each of the 64 codes from operating points,
+scaled by one simulated ramp at code 30. The code it returns is applied to the transistors.
+
+Limitations
+-----------
+
+The model has the transistor slope of each trim code but not yet the comparator's pedestal and
+delay or the ramp's start, so its raw codes lie 19 codes below those of the transistors. The
+model's INL and DNL over all raw codes are not yet measured. The ramp core is not yet drawn, so
+ramp INL and phase margin are held on the schematic. The trim range leaves about 1% of slope
+above the code that ss_cold needs. These items are listed in signoff/pending.

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's plots from the folders of a whole `signoff run signoff/inuslope.toml`.
+
+Usage: python3 doc/plots.py [RUN_FOLDER]   (default build/signoff/inuslope)
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import rampfit  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LSB = 0.8 / 1024
+NOMINAL = 0.078125
+
+
+def trim_code(folder):
+    match = re.search(r"^trim_code = (\d+)$", (folder / "command.log").read_text(), re.M)
+    if not match:
+        raise SystemExit(f"no trim code in {folder}/command.log")
+    return int(match.group(1))
+
+
+def ramp_residual(folder, code):
+    time, ramp, rst = rampfit.read_waveform(folder / f"ramp_c{code}" / "ramp.txt")
+    figures = rampfit.ramp_figures(time, ramp, rst)
+    time, ramp, rst = (np.array(values) for values in (time, ramp, rst))
+    release = time[np.argmax(rst < 0.5 * rst.max())]
+    window = (time > release + 20e-9) & (ramp >= 0.4) & (ramp <= 1.2) & (rst < 0.5 * rst.max())
+    slope, intercept = np.polyfit(time[window], ramp[window], 1)
+    return ramp[window], (ramp[window] - (slope * time[window] + intercept)) / LSB, figures
+
+
+def slope_errors(folder):
+    log = (folder / "dac" / "run.log").read_text()
+    currents = {int(code): float(value)
+                for code, value in re.findall(r"^idac_c(\d+)_ua = (\S+)$", log, re.M)}
+    if len(currents) != 64:
+        raise SystemExit(f"{folder}/dac/run.log has {len(currents)} codes, not 64")
+    nominal = rampfit.ramp_figures(*rampfit.read_waveform(folder / "ramp_c30" / "ramp.txt"))
+    codes = sorted(currents)
+    return codes, [100 * (nominal["slope_vus"] * currents[code] / currents[30] / NOMINAL - 1)
+                   for code in codes]
+
+
+def main():
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/inuslope"
+    trim = run / "spec" / "trim"
+    out = ROOT / "doc"
+
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in CORNERS:
+        folder = trim / corner
+        code = trim_code(folder)
+        level, residual, _ = ramp_residual(folder, code)
+        axis.plot(level, residual, label=f"{corner}, trim code {code}")
+    axis.set_xlim(1.2, 0.4)
+    axis.set_xlabel("RAMP (V)")
+    axis.set_ylabel("residual from best-fit line (LSB)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "ramp_inl.png")
+
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in CORNERS:
+        codes, errors = slope_errors(trim / corner)
+        axis.plot(codes, errors, label=corner)
+    axis.axhspan(-0.75, 0.75, color="green", alpha=0.15, label="trimmed slope limit")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("slope error (%)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "trim_range.png")
+
+
+if __name__ == "__main__":
+    main()
