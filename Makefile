@@ -7,7 +7,7 @@ include mk/logic.mk
 
 all: logic-cosim logic-model
 
-unit:
+unit: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

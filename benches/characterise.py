@@ -4,9 +4,13 @@ Each bench repeats it at its own corner, on the netlist that signoff hands it.
 """
 
 import re
+import sys
+from collections import namedtuple
 
 from benches import rampfit
 from benches.spicerun import ROOT, SpiceError, deck_text, need, run
+from model import model
+from trim.trim import TrimError, search
 
 NOMINAL_SLOPE_VUS = 0.078125
 NOMINAL_CODE = 30
@@ -63,3 +67,26 @@ def model_slopes(slopes):
 
 def error_pct(slope_vus):
     return (slope_vus / NOMINAL_SLOPE_VUS - 1) * 100
+
+
+Trimmed = namedtuple("Trimmed", "currents nominal params misfit result")
+
+
+def trim_on_model(corner):
+    """Characterise the ramp, give the model its slope law, and run the procedure on it."""
+    currents = dac_currents(corner)
+    nominal = ramp_figures(corner, NOMINAL_CODE)
+    params = model.ideal_params()
+    slope_params, misfit = model_slopes(slope_table(currents, NOMINAL_CODE, nominal["slope_vus"]))
+    params.update(slope_params)
+    result = search(lambda code, inputs: model.convert_many(params, [(v, code) for v in inputs]))
+    return Trimmed(currents, nominal, params, misfit, result)
+
+
+def command(main, name):
+    """Run a command bench's main, turning a failed simulation, model run or trim into exit 1."""
+    try:
+        sys.exit(main())
+    except (SpiceError, TrimError, model.ModelError) as error:
+        print(f"{name} bench: {error}", file=sys.stderr)
+        sys.exit(1)

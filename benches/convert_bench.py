@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import characterise  # noqa: E402
 from benches.spicerun import Corner, SpiceError, deck_text, need, run_parallel  # noqa: E402
 from model import model  # noqa: E402
-from trim.trim import LSB_V, TrimError, search  # noqa: E402
+from trim.trim import LSB_V  # noqa: E402
 
 CYCLE = 10e-9
 RAMP_START = 725e-9
@@ -178,19 +178,10 @@ def conversion_error(raw):
     return max(abs(raw[name] - raw["zero"] - INPUTS_LSB[name]) for name in ("low", "high"))
 
 
-def trimmed_model(corner):
-    currents = characterise.dac_currents(corner)
-    nominal = characterise.ramp_figures(corner, characterise.NOMINAL_CODE)
-    slopes = characterise.slope_table(currents, characterise.NOMINAL_CODE, nominal["slope_vus"])
-    params = model.ideal_params()
-    params.update(characterise.model_slopes(slopes)[0])
-    result = search(lambda code, inputs: model.convert_many(params, [(v, code) for v in inputs]))
-    return params, result.code
-
-
 def main():
     corner = Corner()
-    params, code = trimmed_model(corner)
+    trimmed_model = characterise.trim_on_model(corner)
+    params, code = trimmed_model.params, trimmed_model.result.code
 
     decks = {}
     for name, level in INPUTS_LSB.items():
@@ -227,8 +218,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SpiceError, TrimError, model.ModelError) as error:
-        print(f"convert bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    characterise.command(main, "convert")

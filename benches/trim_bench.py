@@ -7,27 +7,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import characterise  # noqa: E402
-from benches.spicerun import Corner, SpiceError  # noqa: E402
-from model import model  # noqa: E402
-from trim.trim import TrimError, search  # noqa: E402
-
-
-def model_converter(params):
-    def convert_many(code, inputs):
-        return model.convert_many(params, [(vsig, code) for vsig in inputs])
-    return convert_many
+from benches.spicerun import Corner  # noqa: E402
 
 
 def main():
     corner = Corner()
-    currents = characterise.dac_currents(corner)
-    nominal = characterise.ramp_figures(corner, characterise.NOMINAL_CODE)
-    slopes = characterise.slope_table(currents, characterise.NOMINAL_CODE, nominal["slope_vus"])
-    params = model.ideal_params()
-    slope_params, misfit = characterise.model_slopes(slopes)
-    params.update(slope_params)
-
-    result = search(model_converter(params))
+    trimmed_model = characterise.trim_on_model(corner)
+    currents, nominal, result = trimmed_model.currents, trimmed_model.nominal, trimmed_model.result
     code = result.code
     trimmed = nominal if code == characterise.NOMINAL_CODE else \
         characterise.ramp_figures(corner, code)
@@ -41,7 +27,7 @@ def main():
         print(f"slope_below_err_pct = {characterise.error_pct(steps[code - 1]):.4f}")
     if code < 63:
         print(f"slope_above_err_pct = {characterise.error_pct(steps[code + 1]):.4f}")
-    print(f"slope_law_misfit_pct = {misfit:.4f}")
+    print(f"slope_law_misfit_pct = {trimmed_model.misfit:.4f}")
     print(f"ramp_inl_lsb = {trimmed['inl_lsb']:.4f}")
     print(f"release_lsb = {trimmed['release_lsb']:.4f}")
     print(f"reset_error_lsb = {trimmed['reset_error_lsb']:.5f}")
@@ -49,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SpiceError, TrimError, model.ModelError) as error:
-        print(f"trim bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    characterise.command(main, "trim")
