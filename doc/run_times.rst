@@ -34,5 +34,6 @@ of each bench's run folder, so a bench that shared the cores with others reads l
      - 9 s
 
 The longest bench at one corner is the convert bench at tt, 211 s against a budget of 4
-minutes. The whole run took 306 s, and its planted faults 13 s of it. The CI run of .ci/run,
-with the unit tests and the build, is recorded in the README.
+minutes. The whole run took 306 s, and its planted faults 13 s of it. The CI run of .ci/run in
+a fresh clone of commit 0b5ca1e, with the build, the unit tests and the whole sign-off, took
+365 s against the aim of 30 minutes.
