@@ -48,8 +48,10 @@ Comparator offset over mismatch
 The first comparator had an offset sigma of 1.35 mV at tt and 1.97 mV at ss_cold over 30
 samples, and 5 and 6 samples did not convert. Its preamp gain of 40 to 75 turns the pair's
 mismatch into 100 to 300 mV at its output, far from balance, so the stored operating point is
-nonlinear and moves with the decision common mode. The redesign is recorded in signoff/pending
-until it meets the row.
+nonlinear and moves with the decision common mode. The preamp is now closed in unity gain
+during auto-zero, so it sits at balance and stores its offset on the RAMP-side input
+capacitor, and an NMOS common-source stage with an auto-zeroed PMOS load follows it. Over the
+same 30 samples the sigma is 0.056 mV at tt and 0.054 mV at ss_cold, and every sample converts.
 
 Comparator pedestal and delay across corners
 --------------------------------------------

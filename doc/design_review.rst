@@ -18,10 +18,12 @@ covers it. Figures are from the schematic runs listed in the README.
      - At ss_cold, preamp gates auto-zeroed to their own drains sit near 0.89 V, and a
        full-scale input pulls them below one NMOS Vgs, so the pair cuts off.
      - blocking
-     - Gates auto-zeroed to VREF, preamp offset stored on the auto-zeroed common-source
-       stage, k near 0.4, one NMOS tail.
-     - comparator bench at zero, mid and full scale at every corner, with vds_margin_mv;
-       row cmp_offset_sigma (open, see signoff/pending).
+     - Gates auto-zeroed to VREF, k near 0.4, one NMOS tail. The preamp's offset is stored on
+       its RAMP-side input (unity feedback during auto-zero), and the common-source stage is
+       auto-zeroed as well.
+     - comparator bench at zero, mid and full scale at every corner, with vds_margin_mv; rows
+       cmp_offset_sigma, cmp_offset_mid_sigma, cmp_offset_full_sigma and cmp_converts over 30
+       samples at tt and ss_cold.
    * - R2
      - A small offset on the tripped side holds cmp high through hold, and an edge-triggered
        latch then reads 1023 with OVER.
