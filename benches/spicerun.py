@@ -68,9 +68,7 @@ def run(corner, name, text, printed=True):
     for line in log.splitlines():
         if not FIGURE.match(line) and FAILURE.search(line):
             raise SpiceError(f"{name}: {line.strip()}; see {folder}/run.log")
-    if not printed:
-        return parse_figures(log, name, required=False), folder
-    return parse_figures(log, name), folder
+    return parse_figures(log, name, required=printed), folder
 
 
 def parse_figures(log, name="run", required=True):
