@@ -111,23 +111,28 @@ if t_valid > 0
   let weight = 1
   let raw = 0
   let misses = 0
-  foreach bit c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 under over
+  foreach bit c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
     let level = -1
     meas tran level find v($bit) at=$&t_read
     if level < 0
       let misses = misses + 1
     end
-  end
-  foreach bit c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
-    meas tran level find v($bit) at=$&t_read
     if level > vhalf
       let raw = raw + weight
     end
     let weight = 2 * weight
   end
+  let level = -1
   meas tran level find v(under) at=$&t_read
+  if level < 0
+    let misses = misses + 1
+  end
   let under_flag = level > vhalf
+  let level = -1
   meas tran level find v(over) at=$&t_read
+  if level < 0
+    let misses = misses + 1
+  end
   let over_flag = level > vhalf
   if misses = 0
     echo "raw_code = $&raw"
