@@ -35,5 +35,5 @@ of each bench's run folder, so a bench that shared the cores with others reads l
 
 The longest bench at one corner is the convert bench at tt, 211 s against a budget of 4
 minutes. The whole run took 306 s, and its planted faults 13 s of it. The CI run of .ci/run in
-a fresh clone of commit 0b5ca1e, with the build, the unit tests and the whole sign-off, took
-365 s against the aim of 30 minutes.
+a fresh clone of commit 7028a43, with the build, the unit tests and the whole sign-off, took
+305 s against the aim of 30 minutes.

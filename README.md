@@ -50,8 +50,8 @@ SIGNOFF OPEN. Logic and flow rows come from the RTL and the routed logic of the 
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | |
 | Routed logic: DRC, antenna, worst slack slow/fast (ns) | 0, 0, at least 0 | 0, 0, setup 3.93/5.94, hold 0.21/0.09 | | |
 
-CI (`.ci/run` with an empty HOME in a fresh clone of commit 0b5ca1e, 2026-12-25, 8 cores) passed
-71 unit tests and ended SIGNOFF OPEN with exit 0 in 365 s; its figures equal those above.
+CI (`.ci/run` with an empty HOME in a fresh clone of commit 7028a43, 2026-12-25, 8 cores) passed
+71 unit tests and ended SIGNOFF OPEN with exit 0 in 305 s; its figures equal those above.
 
 Rows not yet met, and parts not built yet, are listed in `signoff/pending`, which `make test`
 prints. The model's comparator and ramp terms, the model bench and the ramp core's layout are
