@@ -1,4 +1,5 @@
 * trim dac current into the summing node held at vref by the op-amp loop
+* reset closed: the op-amp output sinks the dac current through the switch and the join
 
 .include ../cells/ramp_core.sp
 
@@ -23,12 +24,10 @@ Rt2 t2s t2 1k
 Rt1 t1s t1 1k
 Rt0 t0s t0 1k
 
-* reset open, c_int is open at dc, so the feedback resistor carries the dac current
-Vrst rst 0 0
-Xamp vdda 0 iref nb vref sum ramp opamp
-Xnet vdda 0 isnk rst t5 t4 t3 t2 t1 t0 sum ramp ramp_network
-Vmeter ramp fb 0
-Rfb sum fb 100k
+Vrst rst 0 {vdd}
+Xcore vdda 0 iref nb isnk vref rst t5 t4 t3 t2 t1 t0 sum amp_out ramp ramp_core
+* the analog top's join of the op-amp output to the ramp, here the meter
+Vjoin amp_out ramp 0
 
 .control
 op
@@ -55,7 +54,7 @@ foreach code 0 1 2 4 8 16 30 32 63
   alter vt1 dc = $&v1
   alter vt0 dc = $&v0
   op
-  let idac = -i(vmeter)*1e6
+  let idac = -i(vjoin)*1e6
   echo idac_c{$code}_ua = $&idac
 end
 .endc

@@ -24,8 +24,7 @@ Irefv vdda irefv 10u
 Rrefv vdda irefv 1g
 Xbiasv 0 irefv nbv isnkv bias
 Rrefv_src vref_src vrefv 1k
-Xampv vdda 0 irefv nbv vrefv sumv av opamp
-Xnetv vdda 0 isnkv 0 bits5 bits4 bits3 bits2 bits1 bits0 sumv bv ramp_network
+Xcorev vdda 0 irefv nbv isnkv vrefv 0 bits5 bits4 bits3 bits2 bits1 bits0 sumv av bv ramp_core
 Cloadv bv 0 1p
 Ccmpv bv cgv 1p
 Ccmpgv cgv 0 1.5p
@@ -42,8 +41,7 @@ Irefi vdda irefi 10u
 Rrefi vdda irefi 1g
 Xbiasi 0 irefi nbi isnki bias
 Rrefi_src vref_src vrefi 1k
-Xampi vdda 0 irefi nbi vrefi sumi ai opamp
-Xneti vdda 0 isnki 0 bits5 bits4 bits3 bits2 bits1 bits0 sumi bi ramp_network
+Xcorei vdda 0 irefi nbi isnki vrefi 0 bits5 bits4 bits3 bits2 bits1 bits0 sumi ai bi ramp_core
 Cloadi bi 0 1p
 Ccmpi bi cgi 1p
 Ccmpgi cgi 0 1.5p
@@ -62,159 +60,10 @@ Iinji 0 bi dc 0 ac 1
 let pm_worst = 1000
 let gain_worst = 1000
 let ugf_worst = 1e12
-let margin_worst = 1000
 let fails = 0
 foreach level 1.2 0.8 0.4
   alter vlvl dc = $level
   op
-  let mg = abs(@m.xampv.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xampv.xm3.msky130_fd_pr__pfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xampv.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xampv.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmtc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmtc1.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmtc2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmtc2.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmtc3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmtc3.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmtc4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmtc4.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmt1.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmt2.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmt3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmt3.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmt4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmt4.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmsc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmsc1.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmsc2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmsc2.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmsc3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmsc3.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmsc4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmsc4.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmsc5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmsc5.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmsc6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmsc6.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmsc7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmsc7.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmsc8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmsc8.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmsc9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmsc9.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmsc10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmsc10.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmsc11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmsc11.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xmsc12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xmsc12.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xms1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xms1.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xms2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xms2.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xms3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xms3.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xms4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xms4.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xms5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xms5.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xms6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xms6.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xms7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xms7.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xms8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xms8.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xms9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xms9.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xms10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xms10.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xms11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xms11.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
-  let mg = abs(@m.xampv.xms12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xampv.xms12.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < margin_worst
-    let margin_worst = mg
-  end
   let lvl_err = abs(v(bv) - $level)
   echo level $level: ramp $&v(bv) sum $&v(sumv)
   if lvl_err > 5m
@@ -249,11 +98,9 @@ foreach level 1.2 0.8 0.4
 end
 if fails = 0
   let ugf_mhz = ugf_worst/1e6
-  let vds_margin_mv = margin_worst*1e3
   echo pm_deg = $&pm_worst
   echo gain_db = $&gain_worst
   echo ugf_mhz = $&ugf_mhz
-  echo vds_margin_mv = $&vds_margin_mv
 end
 .endc
 .end

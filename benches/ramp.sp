@@ -37,7 +37,9 @@ Rt0 t0s t0 1k
 Vrst rsts 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 100p} 0 {t_close} 0 {t_close + 100p} {vdd})
 Rrst rsts rst 1k
 
-Xcore vdda 0 iref nb isnk vref rst t5 t4 t3 t2 t1 t0 ramp ramp_core
+Xcore vdda 0 iref nb isnk vref rst t5 t4 t3 t2 t1 t0 sum amp_out ramp ramp_core
+* the analog top's join of the op-amp output to the ramp; it carries the dac current in reset
+Vjoin amp_out ramp 0
 
 * ramp load: routing, and the comparator's input capacitor over its grounded one
 Crouting ramp 0 1p

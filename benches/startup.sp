@@ -19,7 +19,9 @@ Rt1 vdda t1 1k
 Rt0 0 t0 1k
 Rrst vdda rst 1k
 
-Xcore vdda 0 iref nb isnk vref rst t5 t4 t3 t2 t1 t0 ramp ramp_core
+Xcore vdda 0 iref nb isnk vref rst t5 t4 t3 t2 t1 t0 sum amp_out ramp ramp_core
+* the analog top's join of the op-amp output to the ramp
+Vjoin amp_out ramp 0
 
 * ramp load: routing, and the comparator's input capacitor over its grounded one
 Crouting ramp 0 1p

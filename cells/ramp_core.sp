@@ -1,12 +1,10 @@
 * ramp integrator core: op-amp, trim dac, c_int and reset switch
+* the op-amp output (amp_out) and the ramp (c_int's bottom plate and the switch) are two ports,
+* joined by a wire in the analog top, so the loop-gain bench opens the loop on the drawn core;
+* the summing node (sum) is a port too, for the loop-gain bench's gigaohm dc path across c_int
 
-.subckt ramp_core vdda vssa iref nb isnk vref rst t5 t4 t3 t2 t1 t0 ramp
-Xamp vdda vssa iref nb vref sum ramp opamp
-Xnet vdda vssa isnk rst t5 t4 t3 t2 t1 t0 sum ramp ramp_network
-.ends
-
-* everything around the op-amp; the opamp bench breaks the loop at its ramp pin
-.subckt ramp_network vdda vssa isnk rst t5 t4 t3 t2 t1 t0 sum ramp
+.subckt ramp_core vdda vssa iref nb isnk vref rst t5 t4 t3 t2 t1 t0 sum amp_out ramp
+Xamp vdda vssa iref nb vref sum amp_out opamp
 Xdac vdda vssa isnk t5 t4 t3 t2 t1 t0 sum trim_dac
 
 * c_int, eleven units, bottom plates on ramp
