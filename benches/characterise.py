@@ -3,7 +3,6 @@
 Each bench repeats it at its own corner, on the netlist that signoff hands it.
 """
 
-import re
 import sys
 from collections import namedtuple
 
@@ -25,27 +24,67 @@ def _bench_body(name):
                      if not line.startswith(".include") and line.strip() != ".end")
 
 
-def dac_currents(corner):
-    """Trim DAC current at every code, in uA, from operating points on one netlist."""
-    body = re.sub(r"foreach code [0-9 ]+", "foreach code " + " ".join(map(str, CODES)),
-                  _bench_body("dac.sp"))
-    figures, _ = run(corner, "dac", deck_text(corner, "trim dac currents", body, LEVELS))
-    return dict(zip(CODES, need(figures, *(f"idac_c{code}_ua" for code in CODES))))
+def _core_netlist():
+    """The ramp bench's circuit without its control; every run of a sample uses it unchanged.
+
+    The same netlist, header and seed give the same mismatch draw, so the dac currents, the
+    nominal ramp and the check at the chosen code all see one draw of the sample.
+    """
+    body = _bench_body("ramp.sp")
+    if ".control" not in body or ".endc" not in body:
+        raise SpiceError("benches/ramp.sp has no control section")
+    start, end = body.index(".control"), body.index(".endc") + len(".endc")
+    netlist, control = body[:start], body[start + len(".control"):end - len(".endc")]
+    if "wrdata ramp.txt" not in control:
+        raise SpiceError("benches/ramp.sp does not write ramp.txt")
+    return netlist, control
 
 
-def ramp_deck(corner, code):
-    body = re.sub(r"(?m)^\.param code = \d+$", f".param code = {code}", _bench_body("ramp.sp"))
-    if f".param code = {code}" not in body:
-        raise SpiceError("benches/ramp.sp has no '.param code' line")
-    return deck_text(corner, f"ramp at trim code {code}", body, LEVELS)
+def _set_code(corner, code):
+    return [f"alter vt{bit} dc = {(code >> bit & 1) * corner.vdd}" for bit in reversed(range(6))]
 
 
-def ramp_figures(corner, code):
-    _, folder = run(corner, f"ramp_c{code}", ramp_deck(corner, code), printed=False)
+def _dac_lines(corner, codes):
+    """Operating points with reset closed; the join carries the dac current into amp_out."""
+    lines = []
+    for code in codes:
+        lines += _set_code(corner, code)
+        lines += ["op", "let idac = -i(vjoin)*1e6", f"echo idac_c{code}_ua = $&idac"]
+    return lines
+
+
+def _core_run(corner, name, codes, ramp_code):
+    netlist, ramp_control = _core_netlist()
+    lines = _dac_lines(corner, codes)
+    if ramp_code is not None:
+        lines += _set_code(corner, ramp_code)
+        lines.append(ramp_control.strip())
+    body = "\n".join([netlist.strip(), ".control"] + lines + [".endc"])
+    figures, folder = run(corner, name, deck_text(corner, f"ramp core, {name}", body, LEVELS))
+    currents = dict(zip(codes, need(figures, *(f"idac_c{code}_ua" for code in codes))))
+    if ramp_code is None:
+        return currents, None
     try:
-        return rampfit.ramp_figures(*rampfit.read_waveform(folder / "ramp.txt"))
+        ramp = rampfit.ramp_figures(*rampfit.read_waveform(folder / "ramp.txt"))
     except rampfit.RampError as error:
-        raise SpiceError(f"ramp at trim code {code}: {error}") from None
+        raise SpiceError(f"{name}: {error}") from None
+    return currents, ramp
+
+
+def characterise_core(corner):
+    """Dac current at every code and the ramp at the nominal code, from one run."""
+    return _core_run(corner, "core", list(CODES), NOMINAL_CODE)
+
+
+def check_core(corner, code, currents):
+    """The ramp at the chosen code, on the same netlist and so the same draw.
+
+    Returns its figures and the change of the chosen code's dac current between the two
+    runs, in %, which is zero when both runs saw one draw.
+    """
+    again, ramp = _core_run(corner, f"check_c{code}", [code],
+                            None if code == NOMINAL_CODE else code)
+    return ramp, 100 * (again[code] / currents[code] - 1)
 
 
 def slope_table(currents, code, slope_vus):
@@ -74,8 +113,7 @@ Trimmed = namedtuple("Trimmed", "currents nominal params misfit result")
 
 def trim_on_model(corner):
     """Characterise the ramp, give the model its slope law, and run the procedure on it."""
-    currents = dac_currents(corner)
-    nominal = ramp_figures(corner, NOMINAL_CODE)
+    currents, nominal = characterise_core(corner)
     params = model.ideal_params()
     slope_params, misfit = model_slopes(slope_table(currents, NOMINAL_CODE, nominal["slope_vus"]))
     params.update(slope_params)

@@ -48,7 +48,7 @@ Ccmpg cmpg 0 1.5p
 Rcmpg cmpg 0 1g
 
 .options method=gear reltol=1e-4
-.save v(ramp) v(rst) i(vdda)
+.save v(ramp) v(rst) i(vdda) i(vjoin)
 
 .control
 tran 0.5n 11.54u

@@ -15,11 +15,13 @@ def main():
     trimmed_model = characterise.trim_on_model(corner)
     currents, nominal, result = trimmed_model.currents, trimmed_model.nominal, trimmed_model.result
     code = result.code
-    trimmed = nominal if code == characterise.NOMINAL_CODE else \
-        characterise.ramp_figures(corner, code)
+    trimmed, draw_change = characterise.check_core(corner, code, currents)
+    trimmed = trimmed or nominal
     steps = characterise.slope_table(currents, code, trimmed["slope_vus"])
 
     print(f"trim_code = {code}")
+    print(f"trim_at_end = {int(result.at_end)}")
+    print(f"dac_draw_change_pct = {draw_change:.6f}")
     print(f"slope_err_pct = {characterise.error_pct(trimmed['slope_vus']):.4f}")
     print(f"slope_untrimmed_err_pct = {characterise.error_pct(nominal['slope_vus']):.4f}")
     print(f"model_slope_err_pct = {100 * result.error:.4f}")

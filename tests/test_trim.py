@@ -49,7 +49,20 @@ def test_bowed_ramp():
     assert abs(result.error) <= STEP / 2 + 0.0015
 
 
-@pytest.mark.parametrize("exact", [-3.0, 70.0])
+@pytest.mark.parametrize("exact, end, error", [(-0.6, 0, 0.003), (TOP_CODE + 0.6, TOP_CODE, -0.003)])
+def test_just_past_an_end_keeps_the_end_code(exact, end, error):
+    result = search(ramp_converter(exact))
+    assert result.code == end
+    assert result.at_end
+    assert result.error == pytest.approx(error, abs=0.0005)
+
+
+def test_inside_the_range_is_not_at_an_end():
+    assert not search(ramp_converter(0.4)).at_end
+    assert not search(ramp_converter(TOP_CODE - 0.4)).at_end
+
+
+@pytest.mark.parametrize("exact", [-3.0, 70.0, -0.9, TOP_CODE + 0.9])
 def test_target_outside_range(exact):
     with pytest.raises(TrimError):
         search(ramp_converter(exact))

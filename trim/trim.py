@@ -9,6 +9,7 @@ LSB_V = 0.8 / 1024
 FULL_SCALE_CODES = 1023
 BITS = 6
 TOP_CODE = (1 << BITS) - 1
+END_ALLOWANCE = 0.004
 LOW_INPUTS_LSB = (102.0, 102.25, 102.5, 102.75)
 HIGH_INPUTS_LSB = (921.0, 921.25, 921.5, 921.75)
 
@@ -64,9 +65,12 @@ def read_slope(convert_many, code):
 
 
 class TrimResult:
-    def __init__(self, code, readings):
+    """The chosen code; at_end is set when the slope lies past one end of the range."""
+
+    def __init__(self, code, readings, at_end=False):
         self.code = code
         self.readings = readings
+        self.at_end = at_end
 
     @property
     def error(self):
@@ -77,8 +81,9 @@ def search(convert_many):
     """Set the six trim bits from the top down, then keep the nearer of c and c + 1.
 
     convert_many(code, inputs_volts) returns one raw code per input. A garbled or missing
-    code, a response that is not monotonic, or a nominal slope outside the trim range raises
-    TrimError, and no result is returned.
+    code, a response that is not monotonic, or a slope that stays more than END_ALLOWANCE
+    off nominal at either end of the range raises TrimError, and no result is returned. A
+    slope past an end but within END_ALLOWANCE returns the end code with at_end set.
     """
     readings = {}
 
@@ -88,6 +93,8 @@ def search(convert_many):
         return readings[code]
 
     # range of the trim
+    # past either end, the end code is kept while its error is within the row less the
+    # estimate's allowance, so a part that the end code trims is not thrown away
     lowest, highest = reading(0), reading(TOP_CODE)
     if highest.saturated:
         raise TrimError(f"the ramp overflows at trim code {TOP_CODE}, outside the trim range")
@@ -96,15 +103,21 @@ def search(convert_many):
         if step <= 0:
             raise TrimError("the slope does not rise with the trim code")
         if lowest.error > step / 2:
-            raise TrimError(f"the ramp is {100 * lowest.error:.2f}% fast at trim code 0, "
-                            "outside the trim range")
+            if lowest.error > END_ALLOWANCE:
+                raise TrimError(f"the ramp is {100 * lowest.error:.2f}% fast at trim code 0, "
+                                "outside the trim range")
+            _check_monotonic(readings)
+            return TrimResult(0, readings, at_end=True)
     if highest.error < 0:
         step = highest.error - reading(TOP_CODE - 1).error
         if step <= 0:
             raise TrimError(f"slope falls from trim code {TOP_CODE - 1} to {TOP_CODE}")
         if -highest.error > step / 2:
-            raise TrimError(f"the ramp is {-100 * highest.error:.2f}% slow at trim code "
-                            f"{TOP_CODE}, outside the trim range")
+            if -highest.error > END_ALLOWANCE:
+                raise TrimError(f"the ramp is {-100 * highest.error:.2f}% slow at trim code "
+                                f"{TOP_CODE}, outside the trim range")
+            _check_monotonic(readings)
+            return TrimResult(TOP_CODE, readings, at_end=True)
 
     # successive approximation
     code = 0
