@@ -7,7 +7,7 @@ import sys
 from collections import namedtuple
 
 from benches import rampfit
-from benches.spicerun import ROOT, SpiceError, deck_text, need, run
+from benches.spicerun import SpiceError, bench_body, deck_text, need, run
 from model import model
 from trim.trim import TrimError, search
 
@@ -17,20 +17,13 @@ CODES = range(64)
 LEVELS = ("cells/ramp_core.sp",)
 
 
-def _bench_body(name):
-    text = (ROOT / "benches" / name).read_text()
-    lines = text.splitlines()[1:]
-    return "\n".join(line for line in lines
-                     if not line.startswith(".include") and line.strip() != ".end")
-
-
 def _core_netlist():
     """The ramp bench's circuit without its control; every run of a sample uses it unchanged.
 
     The same netlist, header and seed give the same mismatch draw, so the dac currents, the
     nominal ramp and the check at the chosen code all see one draw of the sample.
     """
-    body = _bench_body("ramp.sp")
+    body = bench_body("ramp.sp")
     if ".control" not in body or ".endc" not in body:
         raise SpiceError("benches/ramp.sp has no control section")
     start, end = body.index(".control"), body.index(".endc") + len(".endc")

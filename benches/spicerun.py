@@ -40,6 +40,23 @@ class Corner:
             raise SpiceError(f"signoff did not set {missing}") from None
 
 
+def bench_body(name):
+    """A deck of benches/ without its title line, .include lines and .end."""
+    lines = (ROOT / "benches" / name).read_text().splitlines()[1:]
+    return "\n".join(line for line in lines
+                     if not line.startswith(".include") and line.strip() != ".end")
+
+
+def set_params(body, values, deck):
+    """Rewrite the deck's `.param NAME = ...` line of each name in values."""
+    for name, value in values.items():
+        body, count = re.subn(rf"(?m)^\.param\s+{re.escape(name)}\s*=.*$",
+                              lambda _: f".param {name} = {value}", body)
+        if count != 1:
+            raise SpiceError(f"benches/{deck} has {count} '.param {name}' lines, not one")
+    return body
+
+
 def deck_text(corner, title, body, levels=()):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / level}" for level in levels]
