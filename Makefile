@@ -1,7 +1,9 @@
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
+CROSSING_BENCHES := startup opamp dac ramp comparator azloop noise
 
-.PHONY: all test unit signoff conversion clean
+.PHONY: all test unit signoff conversion crossings clean
 
 include mk/logic.mk
 
@@ -18,6 +20,17 @@ test: unit signoff
 
 conversion: all
 	signoff sim signoff/inuslope.toml convert --corner tt
+
+# shortest bench of each block at the range crossings, outside ci; three runs at once
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	git describe --always --dirty --abbrev=12 > build/crossings/commit.txt
+	@status=0; for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 3 \
+	        --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
+	    cat build/crossings/$$corner.txt; \
+	done; exit $$status
 
 clean:
 	rm -rf build
