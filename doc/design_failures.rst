@@ -92,3 +92,26 @@ Asynchronous input bound in the flow
 ------------------------------------
 Post-CTS repair stopped at -1.2 ns of setup from settle, because a half-period bound also
 counts the 3 ns input delay and the clock latency. The bound is one period.
+
+Trim out of range over mismatch
+-------------------------------
+With the first trim law, I_nom x (0.866 + 0.00442 x code), 5 of 10 mismatch samples at ss_cold
+and 1 of 10 at ff_hot could not be trimmed. The untrimmed slope scattered by about 3% (one
+sigma) between samples, on top of a corner spread that already filled the law.
+
+The spread bench (benches/slope_spread.sp) splits the DAC current at code 30 between the bias
+unit sink, the DAC fed from an ideal 2.5 uA sink, and the two together. A copy of it adapted to
+the first-cut ports, run on the cells of commit f5659f4 at tt over 20 samples (schematic, not
+kept), gave a sink current sigma of 3.0%, a DAC sigma of 0.32% from the ideal sink, and 2.3%
+for the two together. The 2/2 NMOS sink at 2.5 uA and its 2/2 reference set the spread, since
+their gm/I is high and their area small. A 2/2 sink mirroring a larger reference could not be
+used, because the mirror ratio then moves with the corner (1.50, 1.30 and 1.73 uA at tt,
+ss_cold and ff_hot).
+
+Every unit of the NMOS mirror family (bias reference and sinks, op-amp tail and sinks,
+comparator tail) is now 8/8. The DAC's reference, fixed part and units grew in area with the
+law, which is now I_nom x (0.857 + 0.00476 x code), -14.3% to +15.7%. The spread bench at
+commit 9fd1e5f gives a sink sigma of 0.70% and a DAC sigma of 0.60% with its own sink at tt
+(0.69% at ss_cold and 0.54% at ff_hot), all over 20 samples. Over 20 samples of the trim bench on
+the same commit, the untrimmed slope has a sigma of 0.74% at ss_cold and 0.80% at ff_hot, every sample trims
+(codes 55 to 62 and 3 to 7), and the trimmed slope stays within -0.26% to +0.24%.

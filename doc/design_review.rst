@@ -48,10 +48,9 @@ covers it. Figures are from the schematic runs listed in the README.
    * - R5
      - Cap high at ss_cold and a shunt beside IREF push the needed trim past code 63.
      - serious
-     - 30 x 30 um MIM units, DAC law of about -13.3% to +14.6% around code 30, IREF with
-       1 GOhm beside it.
-     - row trim_range (codes 3 to 60). The search picks 4 at ff_hot and 61 at ss_cold, so the
-       row is open: about 1% of slope is left at the top.
+     - 30 x 30 um MIM units, DAC law of -14.3% to +15.7% (0.857 + 0.00476 x code) around
+       code 30, IREF with 1 GOhm beside it.
+     - row trim_range (codes 3 to 60). The search picks 58 at ss_cold and 5 at ff_hot.
    * - R6
      - A 7.2 kOhm reset switch leaves RAMP rising through hold after a full ramp.
      - serious
@@ -76,7 +75,8 @@ covers it. Figures are from the schematic runs listed in the README.
      - The plan's PMOS diode levels were those of short devices. A 4/1 pfet_01v8 diode at
        2 uA drops 1.09 V at tt and 1.18 V at ss_cold, so the mirror uses L = 0.5 and the
        pair keeps 62 mV above vdsat at ss_cold.
-     - opamp bench, vds_margin_mv at output levels 1.2, 0.8 and 0.4 V.
+     - margins bench, Vds - Vdsat of every device of bias, op-amp, DAC and ramp core at
+       output levels 1.2, 0.8 and 0.4 V, row vds_margin at ss_cold.
    * - S1
      - A pixel whose signal arrives 300 ns after az falls is still at its reset level when
        the ramp passes the pedestal, and reads as zero with no flag.
@@ -91,3 +91,45 @@ covers it. Figures are from the schematic runs listed in the README.
      - serious
      - R_on near 1.8 kOhm at ss_cold, under the 3 kOhm asked.
      - row reset_recovery, 0.1 LSB at every corner.
+   * - T1
+     - Mismatch scatters the untrimmed slope by about 3% (one sigma), so 5 of 10 samples at
+       ss_cold and 1 of 10 at ff_hot need a code past the end of the first law.
+     - blocking
+     - The bias sink and its reference set the spread. Every NMOS mirror unit is 8/8, the DAC
+       grew with the law, and the law spans -14.3% to +15.7%.
+     - rows slope_trimmed_mismatch (20 samples at ss_cold and ff_hot) and dac_spread (20
+       samples at every corner).
+   * - R10
+     - An 80.5 LSB input reads 82 when quantisation, 0.3% of tt slope error, INL and the
+       pedestal rule's delay difference all add.
+     - minor
+     - None beyond keeping the tt slope within 0.3%. The delay differs by 0.02 code between
+       zero and mid scale.
+     - row convert_tt, and the comparator bench printing the delay at zero, mid and full
+       scale.
+   * - R11
+     - A slow reset switch leaves millivolts on RAMP when az falls after a full ramp, and a
+       long SETTLE hold lets all of it reach the code.
+     - serious
+     - The switch of S2, about 1.8 kOhm at ss_cold.
+     - row reset_recovery, 650 ns after reset closes, at every corner and over the trim
+       bench's mismatch samples.
+   * - R12
+     - A sample needing code -0.6 is stopped as out of range, although code 0 leaves 0.43%.
+     - serious
+     - At either end the procedure keeps the end code when its estimated error is within
+       0.4%, returns it flagged (trim_at_end), and stops only beyond that.
+     - tests/test_trim.py (exact codes -0.6 and 63.6 return the end code with the flag, -0.9,
+       63.9, -3 and 70 stop), row slope_trimmed_mismatch.
+   * - R13
+     - Input noise of 0.43 to 0.59 LSB rms scatters the tester's slope estimate by 0.05% rms
+       with four conversions an end.
+     - serious
+     - The noise estimate must include the ramp, and the procedure must take the number of
+       conversions an end as a parameter.
+     - not built yet: the comparator's input_noise row only, listed in signoff/pending.
+   * - R14
+     - The extracted tt convert bench runs past its 4-minute budget.
+     - serious
+     - If it does, idd_ua comes from the steady phases of the short runs.
+     - run times per bench and corner in the run times document.
