@@ -12,7 +12,8 @@ Mdb_p az_cs azb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 p
 Mdb_n az_cs azb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Mdc_p azb_late az_cs vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Mdc_n azb_late az_cs vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Mdd_p az_ped azb_late vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* the pedestal driver swings from vref, so the step does not follow the supply
+Mdd_p az_ped azb_late vref vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Mdd_n az_ped azb_late vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input coupling and attenuation
@@ -21,9 +22,12 @@ XCin_r gr ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCatt_v gv vssa sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XCatt_r gr vssa sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
-* pedestal, P = VDDA x Cped / Cin at the input
-XCped_v gv az_ped sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
-XCped_r gr vssa sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+* pedestal, P = VREF x (Cped_v - Cped_r) / Cin at the input
+* equal perimeters, so only area capacitance is left in the step: the mim's perimeter
+* capacitance moves twelvefold between cap low and cap high, and a lone small cap moved
+* the pedestal from 11.2 to 16.8 LSB across the range crossings
+XCped_v gv az_ped sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCped_r gr az_ped sky130_fd_pr__cap_mim_m3_1 w=2.03 l=5.97
 
 * auto-zero: vin side to vref, ramp side to the preamp output
 Msw_v gv azb vref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -115,3 +115,16 @@ commit 9fd1e5f gives a sink sigma of 0.70% and a DAC sigma of 0.60% with its own
 (0.69% at ss_cold and 0.54% at ff_hot), all over 20 samples. Over 20 samples of the trim bench on
 the same commit, the untrimmed slope has a sigma of 0.74% at ss_cold and 0.80% at ff_hot, every sample trims
 (codes 55 to 62 and 3 to 7), and the trimmed slope stays within -0.26% to +0.24%.
+
+Pedestal across the range crossings
+-----------------------------------
+At the crossings of the ranges (``make crossings`` on commit 265f083, schematic), the pedestal
+was 11.2 LSB with ss, 1.7 V, -20 C and cap low, and 16.8 LSB with ff, 1.9 V, 85 C and cap
+high, outside its 12 to 16 LSB window. The pedestal capacitor was a lone 1.43 x 1.43 um MIM
+switched across VDDA. The kit's MIM perimeter capacitance is 0.03 fF/um at cap low and
+0.35 fF/um at cap high, so a small capacitor's ratio to the 22 x 22 um input capacitor moved by
+a third, and the step followed VDDA as well. The pedestal is now the difference of two
+capacitors of equal perimeter (4 x 4 um on the VIN side, 2.03 x 5.97 um on the RAMP side)
+whose bottom plates are stepped together, and its driver swings from VREF. The comparator
+bench then gives 13.1 to 15.3 LSB over the three corners and the four crossings (schematic,
+the commit that follows 265f083).
