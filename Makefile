@@ -21,7 +21,8 @@ test: unit signoff
 conversion: all
 	signoff sim signoff/inuslope.toml convert --corner tt
 
-# shortest bench of each block at the range crossings, outside ci; three runs at once
+# shortest bench of each block at the range crossings, outside ci; three runs at once,
+# figures and row verdicts written to doc/crossings.rst
 crossings:
 	rm -rf build/crossings
 	mkdir -p build/crossings
@@ -30,7 +31,7 @@ crossings:
 	    signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 3 \
 	        --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
 	    cat build/crossings/$$corner.txt; \
-	done; exit $$status
+	done; $(PYTHON) doc/crossings.py build/crossings doc/crossings.rst || status=1; exit $$status
 
 clean:
 	rm -rf build
