@@ -86,9 +86,11 @@ def ramp_figures(time, ramp, rst):
     # reset level just before release, held since the operating point
     reset_level = sample(time, ramp, release - 1e-9)
 
-    during = [(t, v) for t, v in zip(time, ramp) if release < t < close]
-    graded = [(t, v) for t, v in during
-              if t >= release + RELEASE_DELAY_S and INL_LOW_V <= v <= INL_HIGH_V]
+    # the reset driver switches while rst is still on its edge, so the last cycle before
+    # close carries the switch's kick and is not graded
+    graded = [(t, v) for t, v in zip(time, ramp)
+              if release + RELEASE_DELAY_S <= t <= close - CYCLE_S
+              and INL_LOW_V <= v <= INL_HIGH_V]
     intercept, slope = fit_line(graded)
     if slope >= 0:
         raise RampError("the ramp does not fall")

@@ -12,7 +12,7 @@ RELEASE = 640e-9
 SPAN = 0.8 / SLOPE
 
 
-def write_ramp(path, bow_lsb=0.0, slope=SLOPE, step=1e-9):
+def write_ramp(path, bow_lsb=0.0, slope=SLOPE, step=1e-9, kick_lsb=0.0, kick_s=0.0):
     """A reset phase, a ramp from 1.2 V with a parabolic bow, and a second reset phase."""
     # bow shaped so that its deviation from the line fitted over the whole ramp is bow_lsb at the ends
     half = SPAN / 2
@@ -28,6 +28,8 @@ def write_ramp(path, bow_lsb=0.0, slope=SLOPE, step=1e-9):
             else:
                 x = t - RELEASE
                 ramp = 1.2 - slope * x + curve * ((x - half) ** 2 - half ** 2)
+                if t > close - kick_s:
+                    ramp += kick_lsb * rampfit.LSB_V
                 rst = 0.0
             handle.write(f"{t:.9e} {ramp:.9e} {t:.9e} {rst:.9e}\n")
 
@@ -63,6 +65,14 @@ class RampFitTest(unittest.TestCase):
         self.assertAlmostEqual(figures["slope_vus"], 0.15625, delta=1e-6)
         write_ramp(self.path, bow_lsb=0.6)
         self.assertAlmostEqual(self.figures()["inl_lsb"], 0.6, delta=0.02)
+
+    def test_kick_at_reset_close_is_not_graded(self):
+        write_ramp(self.path, slope=0.995 * SLOPE, kick_lsb=0.6, kick_s=5e-9)
+        self.assertLess(self.figures()["inl_lsb"], 0.01)
+
+    def test_kick_before_the_last_cycle_is_graded(self):
+        write_ramp(self.path, kick_lsb=0.6, kick_s=100e-9)
+        self.assertGreater(self.figures()["inl_lsb"], 0.5)
 
     def test_rising_ramp_fails(self):
         write_ramp(self.path, slope=-SLOPE)
