@@ -3,7 +3,7 @@ PYTHON ?= python3
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 CROSSING_BENCHES := startup opamp dac ramp comparator azloop noise
 
-.PHONY: all test unit signoff conversion crossings clean
+.PHONY: all test unit signoff conversion crossings clean layout layout-plot
 
 include mk/logic.mk
 
@@ -12,11 +12,21 @@ all: logic-cosim logic-model
 unit: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit signoff
+
+# the ramp core's layout, rebuilt every time since a planted fault patches its script
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/ramp_core.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; false; }
+	test -s build/layout/ramp_core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py build/layout/ramp_core.gds doc/ramp_core_layout.png
 
 conversion: all
 	signoff sim signoff/inuslope.toml convert --corner tt

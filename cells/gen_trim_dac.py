@@ -50,12 +50,7 @@ UNIT = ("Mc{bit}_{index} out cg{bit} x{bit}_{index} vdda sky130_fd_pr__pfet_01v8
         "Mu{bit}_{index} x{bit}_{index} pb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 "
         "ad=0.29 as=0.29 pd=2.58 ps=2.58\n")
 
-TAIL = """\
-* wire loads
-Cw_pb pb vssa 50f
-Cw_out out vssa 50f
-.ends
-"""
+TAIL = ".ends\n"
 
 
 def netlist():

@@ -51,11 +51,9 @@ Msc12 out iref ss12 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 Ms12 ss12 nb vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * miller compensation with nulling resistor; l=9 puts the zero near the second pole, for
-* 72 deg at ff_hot on the schematic (l=6 gave 64), so the extracted core keeps 60
+* 72 deg at ff_hot on the schematic with estimated wire loads (l=6 gave 64) and 68 on the
+* extracted core
 XCc out cz sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XRz cz o1 vssa sky130_fd_pr__res_high_po w=0.35 l=9
 
-* wire loads
-Cw_o1 o1 vssa 10f
-Cw_out out vssa 20f
 .ends

@@ -36,7 +36,4 @@ XMi1n rstn rst vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMi2p rstp rstn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMi2n rstp rstn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads, mim bottom plate estimated at 0.4 pF
-Cw_bottom ramp vssa 0.4p
-Cw_sum sum vssa 30f
 .ends

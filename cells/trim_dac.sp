@@ -177,7 +177,4 @@ Mu1_2 x1_2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 
 Mc0_1 out cg0 x0_1 vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Mu0_1 x0_1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-Cw_pb pb vssa 50f
-Cw_out out vssa 50f
 .ends
