@@ -1,6 +1,7 @@
 * ramp op-amp loop gain with its integrator load, double injection
 
 .include ../cells/ramp_core.sp
+.include ../cells/bias.sp
 
 Vdda vdda 0 {vdd}
 Vref vref_src 0 1.2
