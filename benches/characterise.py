@@ -14,7 +14,7 @@ from trim.trim import TrimError, search
 NOMINAL_SLOPE_VUS = 0.078125
 NOMINAL_CODE = 30
 CODES = range(64)
-LEVELS = ("cells/ramp_core.sp",)
+LEVELS = ()
 
 
 def _core_netlist():

@@ -22,7 +22,7 @@ INPUTS_LSB = {"zero": 0.0, "low": 20.5, "high": 80.5, "above": -6.4}
 LATE_LSB = 80.5
 LATE_DELAY = 300e-9
 SETTLE_MARGIN = 50e-9
-LEVELS = ("cells/ramp_core.sp", "cells/inuslope.sp")
+LEVELS = ("cells/inuslope.sp",)
 DECK = "convert.sp"
 WORKERS = 5
 
