@@ -3,7 +3,7 @@ PYTHON ?= python3
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 CROSSING_BENCHES := startup opamp dac ramp comparator azloop noise
 
-.PHONY: all test unit signoff conversion crossings clean layout layout-plot
+.PHONY: all test unit signoff conversion crossings clean layout layout-gds layout-plot
 
 include mk/logic.mk
 
@@ -18,12 +18,19 @@ signoff: all layout
 
 test: unit signoff
 
-# the ramp core's layout, rebuilt every time since a planted fault patches its script
-layout:
+# the ramp core's drawing, rebuilt every time since a planted fault patches its script
+layout-gds:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    layout/ramp_core.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; false; }
 	test -s build/layout/ramp_core.gds
+
+# its extracted netlist, with the dac fingers merged, for the benches
+layout: layout-gds
+	rm -f build/extracted/ramp_core.spice build/layout/ramp_core.spice
+	signoff extract signoff/ramp_core.toml ramp_core -D merged= > build/layout/extract.log 2>&1 || \
+	    { cat build/layout/extract.log; false; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/ramp_core.spice build/layout/ramp_core.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py build/layout/ramp_core.gds doc/ramp_core_layout.png

@@ -2,18 +2,19 @@
 
 .subckt trim_dac vdda vssa pcas t5 t4 t3 t2 t1 t0 out
 
-* reference, 336 unit fingers at 2.5 uA, so a unit carries 7.44 nA, 0.476% of the nominal 1.5625 uA
+* reference, 334 unit fingers at 2.5 uA, so a unit carries 7.49 nA, 0.479% of the nominal 1.5625 uA
 * wide devices are built of 1 um fingers, since the models are binned by finger width
 * and a single wide device would not track the units
 * the resistor drop sets the source devices' vsd, as in the nmos bias
 XRself pb pcas vssa sky130_fd_pr__res_high_po w=0.35 l=85
-Mrc1 pb pcas xr1 vdda sky130_fd_pr__pfet_01v8 w=168 l=2 nf=168 ad=48.72 as=48.72 pd=433.44 ps=433.44
-Mrc2 pb pcas xr2 vdda sky130_fd_pr__pfet_01v8 w=168 l=2 nf=168 ad=48.72 as=48.72 pd=433.44 ps=433.44
-Mr1 xr1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=168 l=8 nf=168 ad=48.72 as=48.72 pd=433.44 ps=433.44
-Mr2 xr2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=168 l=8 nf=168 ad=48.72 as=48.72 pd=433.44 ps=433.44
+Mrc1 pb pcas xr1 vdda sky130_fd_pr__pfet_01v8 w=167 l=2 nf=167 ad=48.43 as=48.43 pd=430.86 ps=430.86
+Mrc2 pb pcas xr2 vdda sky130_fd_pr__pfet_01v8 w=167 l=2 nf=167 ad=48.43 as=48.43 pd=430.86 ps=430.86
+Mr1 xr1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=167 l=8 nf=167 ad=48.43 as=48.43 pd=430.86 ps=430.86
+Mr2 xr2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=167 l=8 nf=167 ad=48.43 as=48.43 pd=430.86 ps=430.86
 
 * fixed part, 180 units, four groups of 45 placed symmetrically about the array's centre
-* law: I = I_nom x (0.857 + 0.00476 x code), -14.3% to +15.7%, centred on the corner spread
+* law: I = I_nom x (0.862 + 0.00479 x code), -13.8% to +16.4%, centred on the extracted
+* corner spread, which C_int's wiring capacitance moves 0.9% slow
 Mfc1 out pcas xf1 vdda sky130_fd_pr__pfet_01v8 w=45 l=2 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1
 Mfc2 out pcas xf2 vdda sky130_fd_pr__pfet_01v8 w=45 l=2 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1
 Mfc3 out pcas xf3 vdda sky130_fd_pr__pfet_01v8 w=45 l=2 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1

@@ -128,3 +128,41 @@ capacitors of equal perimeter (4 x 4 um on the VIN side, 2.03 x 5.97 um on the R
 whose bottom plates are stepped together, and its driver swings from VREF. The comparator
 bench then gives 13.1 to 15.3 LSB over the three corners and the four crossings (schematic,
 the commit that follows 265f083).
+
+Phase margin of the first drawn core
+------------------------------------
+The first extraction of the drawn ramp core gave 54.0 deg of op-amp phase margin at ff_hot,
+against 60. The op-amp's internal nets ran to trunks about 170 um away, which put 124 fF on
+o1 and 117 fF on d1, and the summing node crossed the DAC in met2 with 1.12 pF to ground.
+Magic also counted the met4 over each C_int unit as about 80 fF across C_int. The op-amp's
+trunks, Cc and Rz now sit beside its rows (o1 30 fF, d1 22 fF), the summing node runs in met4
+(0.60 pF), and the C_int top plates are contacted over a tenth of their width (177 fF across
+C_int in all). The reset lines moved away from the summing node and the cascode bias, which
+took the release error from 0.27 to 0.09 LSB. The extracted core then gave 76.7, 85.0 and
+67.7 deg at tt, ss_cold and ff_hot (commit 2d661f9, schematic of the bias).
+
+Extracted core too slow to simulate
+-----------------------------------
+Magic extracts each finger of the DAC's reference and fixed part as its own transistor, so
+the extracted core held about 1,470 MOSFETs against about 210 in the schematic. A ramp at tt
+took 322 s against 19 s, and a trim run about 16 minutes, which put the mismatch runs of the
+trim far past the CI budget. The make target now merges parallel fingers of equal terminals,
+length and finger width into one multi-finger device (layout/merge_fingers.py) and drops the
+supply dummies, keeping every extracted capacitor. The merged netlist gives the same ramp as
+Magic's (slope 0.077438 against 0.077432 V/us, INL 0.0948 against 0.0949 LSB at tt) in 37 s.
+A deck run by hand must set ngbehavior=hsa, as signoff's runs do. Without it a multi-finger
+device of the kit carries 1.8 times less current than its fingers apart.
+
+Reset kick graded as ramp INL
+-----------------------------
+On the extracted core the ramp at code 30 is 0.9% slow and still above 0.4 V when reset
+closes, and the INL fit took the switch's kick at the closing edge as 0.53 LSB. The fit now
+ends one clock cycle before reset closes, and the ramp bench gives 0.095 LSB.
+
+Trim law centred on the schematic
+---------------------------------
+The wiring capacitance across C_int (177 fF) slows the extracted ramp by 0.9% at every corner,
+so the nominal trim code at ss_cold rose from 58 to 60, the end of its allowed window, and
+mismatch samples there would run out of range. The reference now has 334 fingers instead of
+336, which moves the law to I_nom x (0.862 + 0.00479 x code) and leaves about 2.5% beyond the
+extracted corner spread at each end.
