@@ -2,18 +2,18 @@
 
 .subckt trim_dac vdda vssa pcas t5 t4 t3 t2 t1 t0 out
 
-* reference, 334 unit fingers at 2.5 uA, so a unit carries 7.49 nA, 0.479% of the nominal 1.5625 uA
+* reference, 332 unit fingers at 2.5 uA, so a unit carries 7.53 nA, 0.482% of the nominal 1.5625 uA
 * wide devices are built of 1 um fingers, since the models are binned by finger width
 * and a single wide device would not track the units
 * the resistor drop sets the source devices' vsd, as in the nmos bias
 XRself pb pcas vssa sky130_fd_pr__res_high_po w=0.35 l=85
-Mrc1 pb pcas xr1 vdda sky130_fd_pr__pfet_01v8 w=167 l=2 nf=167 ad=48.43 as=48.43 pd=430.86 ps=430.86
-Mrc2 pb pcas xr2 vdda sky130_fd_pr__pfet_01v8 w=167 l=2 nf=167 ad=48.43 as=48.43 pd=430.86 ps=430.86
-Mr1 xr1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=167 l=8 nf=167 ad=48.43 as=48.43 pd=430.86 ps=430.86
-Mr2 xr2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=167 l=8 nf=167 ad=48.43 as=48.43 pd=430.86 ps=430.86
+Mrc1 pb pcas xr1 vdda sky130_fd_pr__pfet_01v8 w=166 l=2 nf=166 ad=48.14 as=48.14 pd=428.28 ps=428.28
+Mrc2 pb pcas xr2 vdda sky130_fd_pr__pfet_01v8 w=166 l=2 nf=166 ad=48.14 as=48.14 pd=428.28 ps=428.28
+Mr1 xr1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=166 l=8 nf=166 ad=48.14 as=48.14 pd=428.28 ps=428.28
+Mr2 xr2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=166 l=8 nf=166 ad=48.14 as=48.14 pd=428.28 ps=428.28
 
 * fixed part, 180 units, four groups of 45 placed symmetrically about the array's centre
-* law: I = I_nom x (0.862 + 0.00479 x code), -13.8% to +16.4%, centred on the extracted
+* law: I = I_nom x (0.867 + 0.00482 x code), -13.3% to +17.1%, centred on the extracted
 * corner spread, which C_int's wiring capacitance moves 0.9% slow
 Mfc1 out pcas xf1 vdda sky130_fd_pr__pfet_01v8 w=45 l=2 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1
 Mfc2 out pcas xf2 vdda sky130_fd_pr__pfet_01v8 w=45 l=2 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1

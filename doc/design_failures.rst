@@ -110,10 +110,10 @@ ss_cold and ff_hot).
 
 Every unit of the NMOS mirror family (bias reference and sinks, op-amp tail and sinks,
 comparator tail) is now 8/8. The DAC's reference, fixed part and units grew in area with the
-law, which is now I_nom x (0.857 + 0.00476 x code), -14.3% to +15.7%. The spread bench at
+law, which became I_nom x (0.857 + 0.00476 x code), -14.3% to +15.7%. The spread bench at
 commit 9fd1e5f gives a sink sigma of 0.70% and a DAC sigma of 0.60% with its own sink at tt
-(0.69% at ss_cold and 0.54% at ff_hot), all over 20 samples. Over 20 samples of the trim bench on
-the same commit, the untrimmed slope has a sigma of 0.74% at ss_cold and 0.80% at ff_hot, every sample trims
+(0.69% at ss_cold and 0.54% at ff_hot), all over 20 samples on the schematic. Over 20 samples of the trim bench on
+the same commit (schematic), the untrimmed slope has a sigma of 0.74% at ss_cold and 0.80% at ff_hot, every sample trims
 (codes 55 to 62 and 3 to 7), and the trimmed slope stays within -0.26% to +0.24%.
 
 Pedestal across the range crossings
@@ -162,7 +162,8 @@ ends one clock cycle before reset closes, and the ramp bench gives 0.095 LSB.
 Trim law centred on the schematic
 ---------------------------------
 The wiring capacitance across C_int (177 fF) slows the extracted ramp by 0.9% at every corner,
-so the nominal trim code at ss_cold rose from 58 to 60, the end of its allowed window, and
-mismatch samples there would run out of range. The reference now has 334 fingers instead of
-336, which moves the law to I_nom x (0.862 + 0.00479 x code) and leaves about 2.5% beyond the
-extracted corner spread at each end.
+so the nominal trim code at ss_cold rose from 58 to 60, the end of its allowed window. With a
+reference of 334 fingers the 20 mismatch samples at ss_cold still reached code 63 while those
+at ff_hot kept five codes above 0. The reference now has 332 fingers (four of its places in
+the array's middle row are dummies), which moves the law to I_nom x (0.867 + 0.00482 x code),
+-13.3% to +17.1%.

@@ -48,8 +48,8 @@ covers it. Figures are from the schematic runs listed in the README.
    * - R5
      - Cap high at ss_cold and a shunt beside IREF push the needed trim past code 63.
      - serious
-     - 30 x 30 um MIM units, DAC law of -14.3% to +15.7% (0.857 + 0.00476 x code) around
-       code 30, IREF with 1 GOhm beside it.
+     - 30 x 30 um MIM units, DAC law of -13.3% to +17.1% (0.867 + 0.00482 x code), centred
+       on the extracted corner spread, IREF with 1 GOhm beside it.
      - row trim_range (codes 3 to 60). The search picks 58 at ss_cold and 5 at ff_hot.
    * - R6
      - A 7.2 kOhm reset switch leaves RAMP rising through hold after a full ramp.
@@ -96,7 +96,7 @@ covers it. Figures are from the schematic runs listed in the README.
        ss_cold and 1 of 10 at ff_hot need a code past the end of the first law.
      - blocking
      - The bias sink and its reference set the spread. Every NMOS mirror unit is 8/8, the DAC
-       grew with the law, and the law spans -14.3% to +15.7%.
+       grew with the law, and the law spans -13.3% to +17.1%.
      - rows slope_trimmed_mismatch (20 samples at ss_cold and ff_hot) and dac_spread (20
        samples at every corner).
    * - R10

@@ -204,7 +204,7 @@ foreach {key role} $roles {
 for {set c 0} {$c < 31} {incr c} {
     if {$c == 15} {
         dict set roles 9,$c {unit cg0}
-    } elseif {$c % 3 == 0 || $c == 14 || $c == 16} {
+    } elseif {$c % 3 == 0 || $c in {13 14 16 17}} {
         dict set roles 9,$c {dummy {}}
     } else {
         dict set roles 9,$c [list ref [expr {$c < 15 ? "xr1" : "xr2"}]]
