@@ -51,7 +51,7 @@ Xadc vdda 0 iref vref vin ramp t5 t4 t3 t2 t1 t0 az ramp_rst cmp inuslope
 * The cosim library gives no outputs at the operating point, which would leave the integrator
 * open and the dac cascodes collapsed, and the dac's gate line then recovers for microseconds.
 * Start from the reset operating point instead.
-.ic v(ramp)=1.2 v(xadc.xcore.sum)=1.2
+.ic v(ramp)=1.2 v(xadc.sum)=1.2
 
 * routing toward a later column array
 Cramp_line ramp 0 1p

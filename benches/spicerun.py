@@ -14,8 +14,10 @@ set numdgt=10
 set ngbehavior=hsa
 """
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# an initial condition on a node that the netlist lacks is only a warning in ngspice, and
+# leaves the integrator to start open
 FAILURE = re.compile(r"(?i)\berror\b|timestep too small|singular matrix|"
-                     r"simulation interrupted|\baborted\b|measure.*failed")
+                     r"simulation interrupted|\baborted\b|measure.*failed|non-existent node")
 RUN_LIMIT_SECONDS = 1800
 
 

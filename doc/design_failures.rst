@@ -167,3 +167,11 @@ reference of 334 fingers the 20 mismatch samples at ss_cold still reached code 6
 at ff_hot kept five codes above 0. The reference now has 332 fingers (four of its places in
 the array's middle row are dummies), which moves the law to I_nom x (0.867 + 0.00482 x code),
 -13.3% to +17.1%.
+
+Initial condition lost with the summing node's port
+---------------------------------------------------
+Once the summing node became a port of the ramp core, its name in the whole-circuit deck
+changed, and ngspice ignored the deck's initial condition on it with only a warning. The
+integrator started open as in the first whole-circuit run, and conversions at tt read 8.5
+codes high. The initial condition names the port's net, and the command benches now fail on
+an initial condition that names no node.

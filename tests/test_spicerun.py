@@ -48,3 +48,9 @@ def test_late_conversion_deck(tmp_path):
                  ".param t_stop = 2.45e-06", ".param whole = 0"):
         assert line in deck
     assert f'.model ctrl d_cosim simulation="{ROOT}/build/ctrl"' in deck
+
+
+def test_initial_condition_on_a_missing_node_fails():
+    from benches.spicerun import FAILURE
+    assert FAILURE.search("Warning : IC on non-existent node - xadc.xcore.sum, ignored")
+    assert not FAILURE.search("Warning : vin: no DC value, transient time 0 value used")
