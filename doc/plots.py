@@ -30,23 +30,31 @@ def trim_code(folder):
     return int(match.group(1))
 
 
+def ramp_file(folder, code):
+    """The ramp at a trim code: the check run, or the nominal ramp of the core run at code 30."""
+    return folder / ("core" if code == 30 else f"check_c{code}") / "ramp.txt"
+
+
 def ramp_residual(folder, code):
-    time, ramp, rst = rampfit.read_waveform(folder / f"ramp_c{code}" / "ramp.txt")
+    time, ramp, rst = rampfit.read_waveform(ramp_file(folder, code))
     figures = rampfit.ramp_figures(time, ramp, rst)
     time, ramp, rst = (np.array(values) for values in (time, ramp, rst))
-    release = time[np.argmax(rst < 0.5 * rst.max())]
-    window = (time > release + 20e-9) & (ramp >= 0.4) & (ramp <= 1.2) & (rst < 0.5 * rst.max())
+    low = rst < 0.5 * rst.max()
+    release = time[np.argmax(low)]
+    close = time[np.argmax(low & (time > release) & ~np.roll(low, -1))]
+    window = ((time >= release + rampfit.RELEASE_DELAY_S) & (time <= close - rampfit.CYCLE_S)
+              & (ramp >= 0.4) & (ramp <= 1.2))
     slope, intercept = np.polyfit(time[window], ramp[window], 1)
     return ramp[window], (ramp[window] - (slope * time[window] + intercept)) / LSB, figures
 
 
 def slope_errors(folder):
-    log = (folder / "dac" / "run.log").read_text()
+    log = (folder / "core" / "run.log").read_text()
     currents = {int(code): float(value)
                 for code, value in re.findall(r"^idac_c(\d+)_ua = (\S+)$", log, re.M)}
     if len(currents) != 64:
-        raise SystemExit(f"{folder}/dac/run.log has {len(currents)} codes, not 64")
-    nominal = rampfit.ramp_figures(*rampfit.read_waveform(folder / "ramp_c30" / "ramp.txt"))
+        raise SystemExit(f"{folder}/core/run.log has {len(currents)} codes, not 64")
+    nominal = rampfit.ramp_figures(*rampfit.read_waveform(ramp_file(folder, 30)))
     codes = sorted(currents)
     return codes, [100 * (nominal["slope_vus"] * currents[code] / currents[30] / NOMINAL - 1)
                    for code in codes]
