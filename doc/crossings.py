@@ -24,6 +24,7 @@ BENCH_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (met|missed|measured) on the ([\w ]+): (\S+) ?(\S*) "
                       r"\(([^)]*)\) at (\w+)$")
 SOURCE_LINE = re.compile(r"^Not a sign-off\. (.*); runs in ")
+EXTRACTED_LINE = re.compile(r"(?m)^\* \w+, extracted by .+$")
 
 
 class CrossingsError(Exception):
@@ -82,11 +83,18 @@ def report(folder):
     logs = {name: read_log(folder / f"{name}.txt", name) for name in names}
     sources = sorted({source for _, _, source in logs.values()})
 
+    extracted = sorted({match.group(0)[2:] for path in folder.glob("*/spec/*/*/cells.spice")
+                        for match in EXTRACTED_LINE.finditer(path.read_text())})
+    drawn = ("The drawn cells were simulated from: " + "; ".join(extracted) + "."
+             if extracted else "No drawn cell was simulated extracted.")
     lines = ["Range crossings", "===============", "",
              "This file is written by doc/crossings.py from the logs of ``make crossings``. Each",
              "block's shortest bench ran once, without mismatch, at the four crossings of the",
              "supply, temperature and passive ranges below, on commit "
-             f"{commit}. Each run's closing line from signoff read: {'; '.join(sources)}.", ""]
+             f"{commit}. Each run's closing line from signoff read: {'; '.join(sources)}.",
+             drawn, "",
+             "An earlier run, on commit 265f083, put the pedestal outside its window at two",
+             "crossings. The design failure notes give its cause and the fix.", ""]
 
     lines += table(["Crossing", "Process", "VDDA (V)", "Temperature (C)", "Resistors", "Capacitors"],
                    [[c["name"], c["process"], c["vdd"], c["temp"], c["res"], c["cap"]]

@@ -8,10 +8,13 @@ auto-zeroed comparator compares the ramp with the column input, and the control 
 the count at which the comparator is first seen high. A six-bit current DAC trims the slope;
 the trim code is set at test from conversions near 10% and 90% of full scale.
 
-Every figure in this datasheet comes from schematic simulation (no block is drawn yet) in one
-whole ``signoff run signoff/inuslope.toml`` on commit 87b29d1, except where a row names the
-model or the routed logic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C,
-resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
+The ramp core (op-amp, trim DAC, C_int and reset switch) is simulated extracted: Magic's
+capacitance-only extraction of the drawn core, with the DAC's parallel fingers merged. The bias
+and the comparator are simulated from their schematics. Every figure in this datasheet comes
+from one whole ``signoff run signoff/inuslope.toml`` on commit e1e0084, except where a row names
+the model, the routed logic or another run. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and
+capacitors low).
 
 Pins
 ----
@@ -148,72 +151,92 @@ Characteristics
      - 10 to 30
      - 20
      - 20
-     - 20
+     - 22
    * - Ramp INL, 1.2 V to 0.4 V, trimmed (LSB)
      - at most 0.5
-     - 0.084
-     - 0.117
      - 0.107
+     - 0.043
+     - 0.205
    * - Slope error with the procedure's code (%)
      - within 0.75
-     - -0.12
-     - 0.17
-     - 0.15
+     - -0.16
+     - -0.07
+     - 0.08
+   * - Slope error with the procedure's code, 20 mismatch samples (%)
+     - within 0.75
+     - not run
+     - -0.19 to 0.20
+     - -0.25 to 0.28
    * - Slope error one code below and above (%)
      - reported
-     - -0.56, 0.33
-     - -0.21, 0.55
-     - -0.37, 0.66
+     - -0.64, 0.31
+     - -0.48, 0.34
+     - -0.48, 0.64
    * - Slope error untrimmed, code 30 (%)
      - reported
-     - -0.12
-     - -11.55
-     - 13.54
-   * - Trim code chosen
+     - 0.31
+     - -11.12
+     - 13.99
+   * - Trim code chosen, nominal (20 mismatch samples)
      - 3 to 60
-     - 30
-     - 61
-     - 4
+     - 29
+     - 57 (55 to 61)
+     - 5 (4 to 8)
    * - Ramp recovery 65 cycles after a full ramp (LSB)
      - at most 0.1
-     - 0.0005
-     - 0.0022
-     - 0.0003
+     - 0.0060
+     - 0.0059
+     - 0.0035
    * - Start-up, supply at 90% to RAMP within 1 mV (us)
      - at most 20
-     - 4.37
-     - 5.29
-     - 3.48
+     - 5.69
+     - 6.68
+     - 4.59
    * - Op-amp phase margin with its integrator load (deg)
      - at least 60
-     - 72.3
-     - 81.3
-     - 63.9
+     - 76.7
+     - 85.1
+     - 67.7
    * - Op-amp DC gain, worst of 1.2, 0.8 and 0.4 V out (dB)
      - 70 (design target)
-     - 78.5
+     - 77.5
      - 70.7
-     - 79.0
+     - 78.1
    * - Op-amp unity-gain frequency (MHz)
      - reported
-     - 16.8
-     - 17.4
-     - 15.9
+     - 16.6
+     - 18.4
+     - 14.9
+   * - Trim DAC current spread at code 30, 20 samples (sigma/mean)
+     - at most 0.0085
+     - 0.0038
+     - not run
+     - not run
+   * - Worst Vds - Vdsat of bias, op-amp and DAC, schematic (mV)
+     - at least 50 at ss_cold
+     - not run
+     - 61.9
+     - not run
    * - Comparator offset sigma at zero, mid and full-scale common mode, 30 samples (mV)
      - at most 0.5
-     - 0.056, 0.095, 0.200
-     - 0.054, 0.091, 0.194
+     - 0.081, 0.089, 0.159
+     - 0.081, 0.077, 0.091
      - not run
    * - Comparator delay at zero and full scale (ns)
      - reported
-     - 35.9, 36.4
-     - 39.3, 39.9
-     - 33.6, 33.8
+     - 36.1, 34.7
+     - 39.5, 31.5
+     - 33.7, 33.0
    * - Pedestal (LSB)
      - 12 to 16
-     - 13.6
-     - 13.6
-     - 14.2
+     - 13.9
+     - 13.1
+     - 15.3
+   * - Worst Vds - Vdsat of the comparator (mV)
+     - at least 50 at ss_cold
+     - 97.2
+     - 73.2
+     - 122.2
    * - Auto-zero loop phase margin, worse of two loops (deg)
      - at least 60
      - 86.5
@@ -221,12 +244,12 @@ Characteristics
      - 85.4
    * - Input noise, estimate from .noise (uV rms)
      - at most 250 (stretch)
-     - 346
+     - 347
      - 297
-     - 423
+     - 424
    * - Analog supply current, mean over a conversion, IREF included (uA)
      - at most 250
-     - 66.4
+     - 66.3
      - not run
      - not run
 
@@ -243,14 +266,27 @@ noise.
 
 .. image:: ramp_inl.png
 
-Residual of the trimmed ramp from its best-fit line at the three corners. The only visible
-term is the release transient in the first cycles. Drawn by doc/plots.py from the trim bench's
-waveforms of the run above.
+Residual of the trimmed ramp of the extracted core from its best-fit line at the three
+corners. The only visible term is the release transient in the first cycles. Drawn by
+doc/plots.py from the trim bench's waveforms of the run above.
 
 .. image:: trim_range.png
 
-Slope error against trim code at the three corners, scaled from the simulated code-30 ramp by
-the DAC currents of the same run. Drawn by doc/plots.py.
+Slope error against trim code at the three corners, scaled from the simulated code-30 ramp of
+the extracted core by the DAC currents of the same run. Drawn by doc/plots.py.
+
+Layout
+------
+
+.. image:: ramp_core_layout.png
+
+The ramp core is 398.3 x 261.0 um (103,968 um2). The DAC's 63 units, its fixed part and its
+reference fill a common-centroid array of 19 x 31 unit pairs inside a ring of dummies, above
+the eleven 30 x 30 um units of C_int. The op-amp, with its input pair as a cross-coupled quad
+between dummies, the reset switch and the bit switches sit below. ``signoff run
+signoff/ramp_core.toml`` on commit 0bb4389 ends SIGNOFF PASS: DRC clean in the KLayout deck and
+in Magic, LVS matched (209 devices, 16 ports), 13.9 pF of extracted wiring capacitance, and the
+op-amp phase margin above on the extracted core. Drawn by doc/layout_plot.py from the GDS.
 
 Slope trim
 ----------
@@ -262,18 +298,29 @@ from the difference of the mean codes. It first checks that codes 0 and 63 brack
 slope, then sets the bits from the top down, keeping a bit while the ramp is still slower than
 nominal, and ends by comparing the final code with the next one up and keeping the nearer. A
 ramp that overflows on the 90% inputs counts as slower than nominal. A garbled or missing code,
-codes that fall as the input rises, a slope that does not rise with the code, or a nominal slope
-outside the trim range stop the procedure with an error and no code.
+codes that fall as the input rises, or a slope that does not rise with the code stop the
+procedure with an error and no code.
+
+A part whose slope lies just past one end of the range keeps the end code when the estimated
+slope error there is within 0.4%, and the procedure returns that code with a flag (trim_at_end)
+that says the part trimmed at the end of its range. A part further out stops with an error.
 
 In CI the procedure runs on the real-number model, whose slope per trim code comes from the
 transistors at the same corner: the DAC current at each of the 64 codes from operating points,
-scaled by one simulated ramp at code 30. The code it returns is applied to the transistors.
+scaled by one simulated ramp at code 30. The code it returns is applied to the transistors. In
+each mismatch sample the DAC currents, the ramp at code 30 and the check at the chosen code are
+simulated on one unchanged netlist, so they share one mismatch draw. The trim bench prints the
+change of the DAC current between the first and the last of these runs (dac_draw_change_pct),
+which is 0 in every sample of the run above.
+
+The law of the DAC is I_nom x (0.867 + 0.00482 x code), from -13.3% to +17.1% of the nominal
+1.5625 uA in steps of 0.48%. It is centred on the extracted core's corner spread, so the
+nominal codes are 57 at ss_cold and 5 at ff_hot.
 
 Limitations
 -----------
 
 The model has the transistor slope of each trim code but not yet the comparator's pedestal and
-delay or the ramp's start, so its raw codes lie 19 codes below those of the transistors. The
-model's INL and DNL over all raw codes are not yet measured. The ramp core is not yet drawn, so
-ramp INL and phase margin are held on the schematic. The trim range leaves about 1% of slope
-above the code that ss_cold needs. These items are listed in signoff/pending.
+delay or the ramp's start, so its raw codes lie 19 to 20 codes below those of the transistors.
+The model's INL and DNL over all raw codes are not yet measured. The noise estimate misses its
+stretch limit. These items are listed in signoff/pending.

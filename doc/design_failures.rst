@@ -126,8 +126,8 @@ switched across VDDA. The kit's MIM perimeter capacitance is 0.03 fF/um at cap l
 a third, and the step followed VDDA as well. The pedestal is now the difference of two
 capacitors of equal perimeter (4 x 4 um on the VIN side, 2.03 x 5.97 um on the RAMP side)
 whose bottom plates are stepped together, and its driver swings from VREF. The comparator
-bench then gives 13.1 to 15.3 LSB over the three corners and the four crossings (schematic,
-the commit that follows 265f083).
+bench then gives 13.1 to 15.3 LSB over the three corners and the four crossings (comparator
+schematic, commit 49466d1).
 
 Phase margin of the first drawn core
 ------------------------------------

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reading concrete failing cases through it. A
-second review of the plan added S1 and S2. Each case below names the run or test that now
-covers it. Figures are from the schematic runs listed in the README.
+second review of the plan added S1 and S2. T1 was found by simulating the trim over mismatch,
+and R10 to R14 were added to the review after it. Each case below names the run or test that
+now covers it. Figures are from the runs listed in the
+README, on the extracted ramp core.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +52,8 @@ covers it. Figures are from the schematic runs listed in the README.
      - serious
      - 30 x 30 um MIM units, DAC law of -13.3% to +17.1% (0.867 + 0.00482 x code), centred
        on the extracted corner spread, IREF with 1 GOhm beside it.
-     - row trim_range (codes 3 to 60). The search picks 58 at ss_cold and 5 at ff_hot.
+     - row trim_range (codes 3 to 60). On the extracted core the search picks 57 at ss_cold
+       and 5 at ff_hot, and 55 to 61 and 4 to 8 over 20 mismatch samples.
    * - R6
      - A 7.2 kOhm reset switch leaves RAMP rising through hold after a full ramp.
      - serious
@@ -98,7 +101,7 @@ covers it. Figures are from the schematic runs listed in the README.
      - The bias sink and its reference set the spread. Every NMOS mirror unit is 8/8, the DAC
        grew with the law, and the law spans -13.3% to +17.1%.
      - rows slope_trimmed_mismatch (20 samples at ss_cold and ff_hot) and dac_spread (20
-       samples at every corner).
+       samples at tt).
    * - R10
      - An 80.5 LSB input reads 82 when quantisation, 0.3% of tt slope error, INL and the
        pedestal rule's delay difference all add.
@@ -131,5 +134,6 @@ covers it. Figures are from the schematic runs listed in the README.
    * - R14
      - The extracted tt convert bench runs past its 4-minute budget.
      - serious
-     - If it does, idd_ua comes from the steady phases of the short runs.
+     - The DAC's parallel fingers are merged in the extracted netlist, and the bench takes
+       121 s at tt, so idd_ua still comes from one whole conversion.
      - run times per bench and corner in the run times document.

@@ -1,0 +1,209 @@
+Range crossings
+===============
+
+This file is written by doc/crossings.py from the logs of ``make crossings``. Each
+block's shortest bench ran once, without mismatch, at the four crossings of the
+supply, temperature and passive ranges below, on commit 5bdebcac4cdc. Each run's closing line from signoff read: Schematic of bias, comparator.
+The drawn cells were simulated from: ramp_core, extracted by the project.
+
+An earlier run, on commit 265f083, put the pedestal outside its window at two
+crossings. The design failure notes give its cause and the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDDA (V)
+     - Temperature (C)
+     - Resistors
+     - Capacitors
+   * - ss_cold_high_supply
+     - ss
+     - 1.9
+     - -20
+     - high
+     - high
+   * - ff_hot_low_supply
+     - ff
+     - 1.7
+     - 85
+     - low
+     - low
+   * - ss_cold_low_passives
+     - ss
+     - 1.7
+     - -20
+     - low
+     - low
+   * - ff_hot_high_passives
+     - ff
+     - 1.9
+     - 85
+     - high
+     - high
+
+Rows
+----
+
+A row that is missed at a crossing is marked missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_cold_low_passives
+     - ff_hot_high_passives
+   * - azloop_pm (deg)
+     - at least 60
+     - 87.19
+     - 85.95
+     - 86.18
+     - 86.34
+   * - cmp_vds_margin (mV)
+     - at least 50
+     - 75.75
+     - 119
+     - 74.14
+     - 121.8
+   * - input_noise (uV)
+     - at most 250
+     - 297.8 (missed)
+     - 420.7 (missed)
+     - 314.8 (missed)
+     - 401.5 (missed)
+   * - opamp_pm (deg)
+     - at least 60
+     - 84.82
+     - 67.75
+     - 70.29
+     - 83.08
+   * - pedestal (LSB)
+     - at least 12, at most 16
+     - 13.55
+     - 14.64
+     - 13.36
+     - 14.85
+   * - startup (us)
+     - at most 20
+     - 6.691
+     - 4.59
+     - 6.64
+     - 4.616
+
+Figures
+-------
+
+A bench that printed no figure at a crossing is marked failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_cold_low_passives
+     - ff_hot_high_passives
+   * - opamp.pm_deg
+     - 84.819
+     - 67.752
+     - 70.293
+     - 83.078
+   * - opamp.gain_db
+     - 80.217
+     - 74.165
+     - 70.548
+     - 78.29
+   * - opamp.ugf_mhz
+     - 19.626
+     - 14.697
+     - 17.973
+     - 14.743
+   * - startup.settle_us
+     - 6.6912
+     - 4.59
+     - 6.6396
+     - 4.6156
+   * - dac.idac_c0_ua
+     - 1.3546
+     - 1.3569
+     - 1.3529
+     - 1.3568
+   * - dac.idac_c30_ua
+     - 1.5716
+     - 1.5897
+     - 1.5697
+     - 1.5896
+   * - dac.idac_c63_ua
+     - 1.8104
+     - 1.8457
+     - 1.8082
+     - 1.8456
+   * - ramp.slope_vus
+     - 0.069482
+     - 0.088966
+     - 0.087844
+     - 0.070274
+   * - ramp.inl_lsb
+     - 0.02964
+     - 0.14675
+     - 0.2202
+     - 0.085829
+   * - ramp.release_lsb
+     - 0.0071465
+     - 0.090587
+     - 0.22067
+     - 0.090312
+   * - ramp.reset_error_lsb
+     - 0.0083231
+     - 0.0045923
+     - 0.0086302
+     - 0.0038629
+   * - ramp.idd_ramp_ua
+     - 52.374
+     - 52.398
+     - 52.321
+     - 52.461
+   * - comparator.pedestal_lsb
+     - 13.554
+     - 14.641
+     - 13.361
+     - 14.853
+   * - comparator.delay_zero_ns
+     - 37.652
+     - 33.61
+     - 38.622
+     - 34.724
+   * - comparator.delay_full_ns
+     - 34.767
+     - 33.214
+     - 32.431
+     - 34.103
+   * - comparator.offset_zero_mv
+     - 1.3876
+     - -1.2349
+     - -0.23488
+     - 0.37256
+   * - comparator.vds_margin_mv
+     - 75.751 and 2 more
+     - 118.98 and 2 more
+     - 74.142 and 2 more
+     - 121.78 and 2 more
+   * - comparator.converted
+     - 1
+     - 1
+     - 1
+     - 1
+   * - azloop.pm_deg
+     - 87.192
+     - 85.948
+     - 86.18
+     - 86.342
+   * - noise.vn_uv
+     - 297.83
+     - 420.66
+     - 314.76
+     - 401.49

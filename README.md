@@ -28,34 +28,41 @@ switch. The analog top is `cells/inuslope.sp`. The datasheet is `doc/datasheet.r
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one whole
-`signoff run signoff/inuslope.toml` on commit 87b29d1, 2026-12-25, which ended
-SIGNOFF OPEN. Logic and flow rows come from the RTL and the routed logic of the same run.
+The ramp core (op-amp, trim DAC, C_int and reset switch) is drawn by `layout/ramp_core.tcl` and
+simulated extracted: Magic's capacitance-only extraction with the DAC's parallel fingers merged
+(`make layout`). The bias and the comparator are simulated from their schematics. Every figure
+below comes from one whole `signoff run signoff/inuslope.toml` on commit e1e0084, 2026-12-25,
+which ended SIGNOFF OPEN, except the ramp core's own rows, which come from
+`signoff run signoff/ramp_core.toml` on commit 0bb4389 (SIGNOFF PASS). Logic and flow rows come
+from the RTL and the routed logic of the same run. signoff labels every row of a configuration
+of kind models "on the schematic"; the cell netlist of each run shows the project's extraction
+of the ramp core.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Ramp INL, trimmed (LSB) | at most 0.5 | 0.084 | 0.117 | 0.107 |
-| Slope error with the procedure's code (%) | within 0.75 | -0.12 | 0.17 | 0.15 |
-| Slope error untrimmed, code 30 (%) | reported | -0.12 | -11.55 | 13.54 |
-| Trim code chosen | 3 to 60 (own row) | 30 | 61 | 4 |
-| Op-amp phase margin with integrator load (deg) | at least 60 | 72.3 | 81.3 | 63.9 |
-| Start-up to 1 mV (us) | at most 20 | 4.37 | 5.29 | 3.48 |
-| Comparator offset sigma, 30 samples (mV) | at most 0.5 | 0.056 | 0.054 | not run |
+| Ramp INL, trimmed, extracted core (LSB) | at most 0.5 | 0.107 | 0.043 | 0.205 |
+| Slope error with the procedure's code, extracted core (%) | within 0.75 | -0.16 | -0.07 | 0.08 |
+| Same, 20 mismatch samples, extracted core (%) | within 0.75 | | -0.19 to 0.20 | -0.25 to 0.28 |
+| Slope error untrimmed, code 30, extracted core (%) | reported | 0.31 | -11.12 | 13.99 |
+| Trim code chosen, extracted core (20 samples) | 3 to 60 (own row) | 29 | 57 (55 to 61) | 5 (4 to 8) |
+| Op-amp phase margin, extracted core (deg) | at least 60 | 76.7 | 85.1 | 67.7 |
+| Start-up to 1 mV, extracted core (us) | at most 20 | 5.69 | 6.68 | 4.59 |
+| Comparator offset sigma, 30 samples (mV) | at most 0.5 | 0.081 | 0.081 | not run |
 | Auto-zero loop phase margin (deg) | at least 60 | 86.5 | 87.0 | 85.4 |
-| Conversion error, 0, 20.5 and 80.5 LSB (codes) | 1 at tt, 2 elsewhere | 0.5 | 0.5 | 0.5 |
-| Analog supply current (uA) | at most 250 | 66.4 | not run | not run |
-| Input noise, estimate from .noise (uV) | at most 250 (stretch) | 346 | 297 | 423 |
-| Model against transistors (codes) | at most 1 | 19 | 19 | 19 |
+| Conversion error, 0, 20.5 and 80.5 LSB, extracted core (codes) | 1 at tt, 2 elsewhere | 0.5 | 0.5 | 0.5 |
+| Analog supply current, extracted core (uA) | at most 250 | 66.3 | not run | not run |
+| Input noise, estimate from .noise (uV) | at most 250 (stretch) | 347 | 297 | 424 |
+| Model against transistors (codes) | at most 1 | 19 | 19 | 20 |
 | Model INL and DNL | 1 and 0.3 LSB | not built | not built | not built |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | |
 | Routed logic: DRC, antenna, worst slack slow/fast (ns) | 0, 0, at least 0 | 0, 0, setup 3.93/5.94, hold 0.21/0.09 | | |
+| Ramp core: DRC, LVS, area | clean, matched | clean, 209 devices and 16 ports, 103,968 um2 (398.3 x 261.0 um) | | |
 
-CI (`.ci/run` with an empty HOME in a fresh clone of commit 7028a43, 2026-12-25, 8 cores) passed
-71 unit tests and ended SIGNOFF OPEN with exit 0 in 305 s; its figures equal those above.
-
-Rows not yet met, and parts not built yet, are listed in `signoff/pending`, which `make test`
-prints. The model's comparator and ramp terms, the model bench and the ramp core's layout are
-still to come.
+The drawn core is shown in `doc/ramp_core_layout.png`. Rows not yet met, and parts not built
+yet, are listed in `signoff/pending`, which `make test` prints: the model's rows and its
+comparator and ramp terms, the model-moving fault, and the known-answer tests of the deck
+measurements. The runs at the crossings of the supply, temperature and passive ranges are in
+`doc/crossings.rst`, and the run times in `doc/run_times.rst`.
 
 ## Sign-off
 
@@ -68,16 +75,21 @@ that ends SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
 The tools are those of the build machine: ngspice 45 with d_cosim, Verilator, Icarus Verilog,
 Yosys with slang, OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A kit in `$PDK_ROOT`, and
-Python 3 with numpy and pytest.
+Python 3 with numpy and pytest (matplotlib for the plots), and Magic and netgen for the layout.
 
 Run one conversion at typical (trim on the model, then the whole circuit on transistors):
 
     make conversion
 
-Run the unit tests, then `signoff run` on each configuration in `signoff/`, then print the
-open items:
+Run the unit tests, draw and extract the ramp core, then `signoff run` on each configuration
+in `signoff/`, then print the open items:
 
     make test
+
+Draw the ramp core into `build/layout/ramp_core.gds` and write its merged extracted netlist
+(`make layout`), or plot it into `doc/ramp_core_layout.png` (`make layout-plot`). Run the
+shortest bench of each block at the crossings of the ranges, outside CI, and write
+`doc/crossings.rst` (`make crossings`).
 
 `make` alone builds the cosim library (`build/ctrl.so`) and the model. CI runs `.ci/run`,
 which installs the Python packages and runs `make test`.
@@ -92,4 +104,5 @@ which installs the Python packages and runs `make test`.
 | flow/ | OpenROAD flow settings for the control logic |
 | signoff/ | configuration, copy of the locked limits, open items |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, design failure notes, run times, plots |
+| layout/ | Magic script of the ramp core, and the finger merge of its extracted netlist |
+| doc/ | datasheet, design review, design failure notes, crossings, run times, plots and their scripts |
