@@ -258,7 +258,10 @@ Driven Design of Two-Stage CMOS Op-Amp Using Bio-Inspired Dung Beetle Optimizati
 (section 4, Table 2: 59.8 to 74.9 degrees, 74.8 to 79.8 dB) and of Performance Driven
 Optimization of CMOS Based Two Stage Operational Amplifier Using Metaheuristic Algorithms
 (section V, Table 3: 65.0 to 73.9 degrees). Its unity-gain frequency is lower by design: it
-drives 20 pF of integrator and about 2 pF of load at 40 uA.
+drives 20 pF of integrator and about 2 pF of load at 40 uA. On the schematic, without the
+drawn core's wiring, the margin is 87.8, 95.6 and 78.2 degrees at tt, ss_cold and ff_hot
+(``signoff sim signoff/inuslope.toml opamp --schematic`` on commit b258cb2), so the extraction
+costs about 10 degrees.
 
 The noise estimate misses its stretch limit. It comes from .noise at the auto-zero operating
 point, because ngspice's devices make no noise in transient, and it leaves out the ramp's own

@@ -49,3 +49,6 @@ spec check took 410 s and the planted faults 40 s, and the whole run 449 s.
 ``signoff run signoff/ramp_core.toml`` on commit 0bb4389 took about 2 minutes with three cores,
 its LVS fault 24 s of it. Before the DAC fingers were merged, Magic's extracted netlist took
 322 s for one ramp at tt against 37 s now.
+
+The CI run of .ci/run in a fresh clone of commit b258cb2, with the build, the layout and its
+extraction, the unit tests and both sign-off runs, took 534 s against the aim of 30 minutes.
