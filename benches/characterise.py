@@ -14,7 +14,6 @@ from trim.trim import TrimError, search
 NOMINAL_SLOPE_VUS = 0.078125
 NOMINAL_CODE = 30
 CODES = range(64)
-LEVELS = ()
 
 
 def _core_netlist():
@@ -53,7 +52,7 @@ def _core_run(corner, name, codes, ramp_code):
         lines += _set_code(corner, ramp_code)
         lines.append(ramp_control.strip())
     body = "\n".join([netlist.strip(), ".control"] + lines + [".endc"])
-    figures, folder = run(corner, name, deck_text(corner, f"ramp core, {name}", body, LEVELS))
+    figures, folder = run(corner, name, deck_text(corner, f"ramp core, {name}", body))
     currents = dict(zip(codes, need(figures, *(f"idac_c{code}_ua" for code in codes))))
     if ramp_code is None:
         return currents, None

@@ -14,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.characterise import command  # noqa: E402
-from benches.spicerun import ROOT, Corner, SpiceError, need, run  # noqa: E402
+from benches.spicerun import ROOT, Corner, SpiceError, bench_body, need, run  # noqa: E402
 
 SCHEMATIC = ("cells/opamp.sp", "cells/trim_dac.sp", "cells/ramp_core.sp")
 LEVELS_V = (1.2, 0.8, 0.4)
@@ -57,8 +57,7 @@ def biasing_devices(files):
 
 
 def deck(corner):
-    bench = (ROOT / "benches" / "opamp.sp").read_text().splitlines()
-    body = "\n".join(line for line in bench[1:] if not line.startswith(".include"))
+    body = bench_body("opamp.sp")
     netlist = body[:body.index(".control")]
     netlist = re.sub(r"(?m)^Vb(\d) (\S+) 0 .*$", r"Vb\1 \2 0 {vdd}", netlist)
     devices = biasing_devices(SCHEMATIC + ("cells/bias.sp",))

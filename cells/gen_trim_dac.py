@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out cells/trim_dac.sp: the hand-kept part below, then the 63 binary units."""
+"""Types out cells/trim_dac.sp: the hand-kept part, its wide devices, then the 63 binary units."""
 
 from pathlib import Path
 
@@ -12,23 +12,11 @@ HEAD = """\
 * and a single wide device would not track the units
 * the resistor drop sets the source devices' vsd, as in the nmos bias
 XRself pb pcas vssa sky130_fd_pr__res_high_po w=0.35 l=85
-Mrc1 pb pcas xr1 vdda sky130_fd_pr__pfet_01v8 w=166 l=2 nf=166 ad=48.14 as=48.14 pd=428.28 ps=428.28
-Mrc2 pb pcas xr2 vdda sky130_fd_pr__pfet_01v8 w=166 l=2 nf=166 ad=48.14 as=48.14 pd=428.28 ps=428.28
-Mr1 xr1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=166 l=8 nf=166 ad=48.14 as=48.14 pd=428.28 ps=428.28
-Mr2 xr2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=166 l=8 nf=166 ad=48.14 as=48.14 pd=428.28 ps=428.28
-
+{reference}
 * fixed part, 180 units, four groups of 45 placed symmetrically about the array's centre
 * law: I = I_nom x (0.867 + 0.00482 x code), -13.3% to +17.1%, centred on the extracted
 * corner spread, which C_int's wiring capacitance moves 0.9% slow
-Mfc1 out pcas xf1 vdda sky130_fd_pr__pfet_01v8 w=45 l=2 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1
-Mfc2 out pcas xf2 vdda sky130_fd_pr__pfet_01v8 w=45 l=2 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1
-Mfc3 out pcas xf3 vdda sky130_fd_pr__pfet_01v8 w=45 l=2 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1
-Mfc4 out pcas xf4 vdda sky130_fd_pr__pfet_01v8 w=45 l=2 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1
-Mf1 xf1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=45 l=8 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1
-Mf2 xf2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=45 l=8 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1
-Mf3 xf3 pb vdda vdda sky130_fd_pr__pfet_01v8 w=45 l=8 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1
-Mf4 xf4 pb vdda vdda sky130_fd_pr__pfet_01v8 w=45 l=8 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1
-
+{fixed}
 * bit switches
 * a cleared bit pulls its cascode gates to vdda, so its units are simply off
 * long switches, since their leakage into pcas at ff_hot moved every unit by half a step
@@ -46,6 +34,10 @@ Mon0 cg0 t0 pcas vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 Moff0 cg0 t0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 """
 
+# fingers of each reference half and of each fixed group
+REFERENCE_FINGERS = 166
+FIXED_FINGERS = 45
+
 UNIT = ("Mc{bit}_{index} out cg{bit} x{bit}_{index} vdda sky130_fd_pr__pfet_01v8 w=1 l=2 "
         "ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
         "Mu{bit}_{index} x{bit}_{index} pb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 "
@@ -54,8 +46,24 @@ UNIT = ("Mc{bit}_{index} out cg{bit} x{bit}_{index} vdda sky130_fd_pr__pfet_01v8
 TAIL = ".ends\n"
 
 
+def wide(name, drain, gate, source, fingers, length):
+    """A wide device of 1 um fingers, with the junctions of that many unit fingers."""
+    area, perimeter = round(0.29 * fingers, 2), round(2.58 * fingers, 2)
+    return (f"{name} {drain} {gate} {source} vdda sky130_fd_pr__pfet_01v8 w={fingers} "
+            f"l={length} nf={fingers} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}\n")
+
+
 def netlist():
-    text = "* six-bit trim dac, typed out by cells/gen_trim_dac.py\n" + HEAD + "\n"
+    reference = "".join(wide(f"Mrc{half}", "pb", "pcas", f"xr{half}", REFERENCE_FINGERS, 2)
+                        for half in (1, 2))
+    reference += "".join(wide(f"Mr{half}", f"xr{half}", "pb", "vdda", REFERENCE_FINGERS, 8)
+                         for half in (1, 2))
+    fixed = "".join(wide(f"Mfc{group}", "out", "pcas", f"xf{group}", FIXED_FINGERS, 2)
+                    for group in range(1, 5))
+    fixed += "".join(wide(f"Mf{group}", f"xf{group}", "pb", "vdda", FIXED_FINGERS, 8)
+                     for group in range(1, 5))
+    head = HEAD.format(reference=reference, fixed=fixed)
+    text = "* six-bit trim dac, typed out by cells/gen_trim_dac.py\n" + head + "\n"
     for bit in reversed(range(6)):
         count = 1 << bit
         text += f"* bit {bit}, {count} unit{'s' if count > 1 else ''}\n"
