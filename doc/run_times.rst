@@ -50,5 +50,5 @@ spec check took 410 s and the planted faults 40 s, and the whole run 449 s.
 its LVS fault 24 s of it. Before the DAC fingers were merged, Magic's extracted netlist took
 322 s for one ramp at tt against 37 s now.
 
-The CI run of .ci/run in a fresh clone of commit b258cb2, with the build, the layout and its
-extraction, the unit tests and both sign-off runs, took 534 s against the aim of 30 minutes.
+The CI run of .ci/run in a fresh clone of commit f838760, with the build, the layout and its
+extraction, the unit tests and both sign-off runs, took 562 s against the aim of 30 minutes.

@@ -58,9 +58,9 @@ of the ramp core.
 | Routed logic: DRC, antenna, worst slack slow/fast (ns) | 0, 0, at least 0 | 0, 0, setup 3.93/5.94, hold 0.21/0.09 | | |
 | Ramp core: DRC, LVS, area | clean, matched | clean, 209 devices and 16 ports, 103,968 um2 (398.3 x 261.0 um) | | |
 
-CI (`.ci/run` with an empty HOME in a fresh clone of commit b258cb2, 2026-12-25, 8 cores) passed
+CI (`.ci/run` with an empty HOME in a fresh clone of commit f838760, 2026-12-25, 8 cores) passed
 94 unit tests, ended SIGNOFF OPEN for `signoff/inuslope.toml` and SIGNOFF PASS for
-`signoff/ramp_core.toml`, and exited 0 in 534 s; its figures equal those above.
+`signoff/ramp_core.toml`, and exited 0 in 562 s; its figures equal those above.
 
 The drawn core is shown in `doc/ramp_core_layout.png`. Rows not yet met, and parts not built
 yet, are listed in `signoff/pending`, which `make test` prints: the model's rows and its
