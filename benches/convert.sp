@@ -103,6 +103,7 @@ Cc0 c0 0 10f
 .control
 tran 0.5n $&t_stop
 
+* measure: readout
 * a failed measure keeps its old value, so preset each one and check it
 let t_valid = -1
 meas tran t_valid when v(valid)=vhalf rise=1
@@ -127,13 +128,13 @@ if t_valid > 0
   if level < 0
     let misses = misses + 1
   end
-  let under_flag = level > vhalf
+  let under_flag = level gt vhalf
   let level = -1
   meas tran level find v(over) at=$&t_read
   if level < 0
     let misses = misses + 1
   end
-  let over_flag = level > vhalf
+  let over_flag = level gt vhalf
   if misses = 0
     echo "raw_code = $&raw"
     echo "under_flag = $&under_flag"
@@ -141,7 +142,7 @@ if t_valid > 0
   end
 end
 
-* supply current over a whole conversion
+* measure: supply current
 if whole > 0
   let t_done = -1
   meas tran t_done when v(done)=vhalf rise=1

@@ -56,6 +56,7 @@ cc0 c0 0 10f
 save az ramp_rst hold valid done under over c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 tran 0.1n 11.22u
 
+* measure: readout
 * a failed measure keeps its old value, so preset each one and check it
 let t_valid = -1
 meas tran t_valid when v(valid)=vhalf rise=1
@@ -83,14 +84,15 @@ if t_valid > 0
     let misses = misses + 1
   end
   if misses = 0
-    let under_flag = under_level > vhalf
-    let over_flag = over_level > vhalf
+    let under_flag = under_level gt vhalf
+    let over_flag = over_level gt vhalf
     echo "code = $&raw"
     echo "under = $&under_flag"
     echo "over = $&over_flag"
   end
 end
 
+* measure: phases
 let t_az_on = -1
 meas tran t_az_on when v(az)=vhalf rise=1
 let t_az_off = -1

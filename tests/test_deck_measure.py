@@ -333,3 +333,36 @@ def test_dac_current_turned_or_doubled(tmp_path, meter, params, factor):
 def test_dac_meter_missing(tmp_path, meter):
     with pytest.raises(SpiceError, match="vjoin"):
         dac_currents(tmp_path, meter, join="Vmeter")
+
+
+# latched result and flags
+
+READOUTS = {"convert.sp": ("raw_code", "under_flag", "over_flag"),
+            "logic_cosim.sp": ("code", "under", "over")}
+
+
+def readout_run(tmp_path, deck, **params):
+    body = measure_blocks(deck, "readout").replace(".control", ".control\ntran 1n 200n", 1)
+    return simulate(tmp_path, "readout.sp", body, "readout", **params)
+
+
+@pytest.mark.parametrize("deck", READOUTS)
+@pytest.mark.parametrize("code, under, over", [(613, 1.8, 0), (0, 0, 1.8), (1023, 1.3, 1.3),
+                                               (1, 0.5, 1.1)])
+def test_readout_flags(tmp_path, deck, code, under, over):
+    figures = readout_run(tmp_path, deck, code=code, under_level=under, over_level=over)
+    names = READOUTS[deck]
+    assert need(figures, *names) == [code, int(under > 0.9), int(over > 0.9)]
+
+
+@pytest.mark.parametrize("deck", READOUTS)
+def test_readout_leaves_no_file(tmp_path, deck):
+    readout_run(tmp_path, deck, under_level=1.3)
+    assert sorted(path.name for path in (tmp_path / "readout").iterdir()) == [
+        ".spiceinit", "run.log", "run.sp"]
+
+
+@pytest.mark.parametrize("deck", READOUTS)
+def test_readout_missing_pin(tmp_path, deck):
+    with pytest.raises(SpiceError, match="non-existent|under"):
+        readout_run(tmp_path, deck, edits=[("Vunder under 0", "Vunder undr 0")])
