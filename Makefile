@@ -7,9 +7,9 @@ CROSSING_BENCHES := startup opamp dac ramp comparator azloop noise
 
 include mk/logic.mk
 
-all: logic-cosim logic-model
+all: logic-cosim logic-model row-cosim
 
-unit: all
+unit: all row-lint
 	$(PYTHON) -m pytest -q tests
 
 signoff: all layout
