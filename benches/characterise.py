@@ -18,20 +18,25 @@ CODES = range(64)
 COMPARATOR = "comparator.sp"
 LEVELS = ("zero", "mid", "full")
 
+# the deck whose ramp the model takes, the window it is graded in, the levels above its
+# cells, and the fixture that a script types out for it
+RampBench = namedtuple("RampBench", "deck window levels fixture")
+COLUMN_RAMP = RampBench("ramp.sp", rampfit.COLUMN, (), "")
 
-def _core_netlist():
+
+def _core_netlist(deck):
     """The ramp bench's circuit without its control; every run of a sample uses it unchanged.
 
     The same netlist, header and seed give the same mismatch draw, so the dac currents, the
     nominal ramp and the check at the chosen code all see one draw of the sample.
     """
-    body = bench_body("ramp.sp")
+    body = bench_body(deck)
     if ".control" not in body or ".endc" not in body:
-        raise SpiceError("benches/ramp.sp has no control section")
+        raise SpiceError(f"benches/{deck} has no control section")
     start, end = body.index(".control"), body.index(".endc") + len(".endc")
     netlist, control = body[:start], body[start + len(".control"):end - len(".endc")]
     if "wrdata ramp.txt" not in control:
-        raise SpiceError("benches/ramp.sp does not write ramp.txt")
+        raise SpiceError(f"benches/{deck} does not write ramp.txt")
     return netlist, control
 
 
@@ -48,24 +53,26 @@ def _dac_lines(corner, codes):
     return lines
 
 
-def _core_deck(corner, name, codes, ramp_code):
-    netlist, ramp_control = _core_netlist()
+def _core_deck(corner, name, codes, ramp_code, bench):
+    netlist, ramp_control = _core_netlist(bench.deck)
     lines = _dac_lines(corner, codes)
     if ramp_code is not None:
         lines += _set_code(corner, ramp_code)
         lines.append(ramp_control.strip())
-    body = "\n".join([netlist.strip(), ".control"] + lines + [".endc"])
-    return deck_text(corner, f"ramp core, {name}", body)
+    fixture = [bench.fixture] if bench.fixture else []
+    body = "\n".join([netlist.strip()] + fixture + [".control"] + lines + [".endc"])
+    return deck_text(corner, f"ramp core, {name}", body, bench.levels)
 
 
-def _read_core(name, codes, with_ramp, figures, folder):
+def _read_core(name, codes, with_ramp, figures, folder, bench):
     currents = dict(zip(codes, need(figures, *(f"idac_c{code}_ua" for code in codes))))
     if not with_ramp:
         return currents, None
     try:
         waveform = rampfit.read_waveform(folder / "ramp.txt")
-        ramp = rampfit.ramp_figures(*waveform)
-        ramp["terms"] = rampfit.model_terms(*waveform, points=model.INL_POINTS)
+        ramp = rampfit.ramp_figures(*waveform, window=bench.window)
+        ramp["terms"] = rampfit.model_terms(*waveform, points=model.INL_POINTS,
+                                            window=bench.window)
     except rampfit.RampError as error:
         raise SpiceError(f"{name}: {error}") from None
     return currents, ramp
@@ -120,16 +127,16 @@ def ramp_params(terms):
     return params
 
 
-Trimmed = namedtuple("Trimmed", "currents nominal comparator params misfit result")
+Trimmed = namedtuple("Trimmed", "currents nominal comparator params misfit result bench")
 Checked = namedtuple("Checked", "params ramp draw_change")
 
 
-def trim_model(corner):
+def trim_model(corner, bench=COLUMN_RAMP):
     """Characterise the core and the comparator, build the model and run the procedure on it."""
-    decks = {"core": _core_deck(corner, "core", list(CODES), NOMINAL_CODE),
+    decks = {"core": _core_deck(corner, "core", list(CODES), NOMINAL_CODE, bench),
              "comparator": comparator_deck(corner)}
     results = run_parallel(corner, decks, len(decks))
-    currents, nominal = _read_core("core", list(CODES), True, *results["core"])
+    currents, nominal = _read_core("core", list(CODES), True, *results["core"], bench)
     comparator = results["comparator"][0]
 
     params = model.ideal_params()
@@ -138,14 +145,15 @@ def trim_model(corner):
     slopes, misfit = model_slopes(slope_table(currents, NOMINAL_CODE, nominal["slope_vus"]))
     params.update(slopes)
     result = search(lambda code, inputs: model.convert_many(params, [(v, code) for v in inputs]))
-    return Trimmed(currents, nominal, comparator, params, misfit, result)
+    return Trimmed(currents, nominal, comparator, params, misfit, result, bench)
 
 
 def check_deck(corner, trimmed):
     """Name and text of the run that checks the ramp at the chosen code, on the same draw."""
     code = trimmed.result.code
     name = f"check_c{code}"
-    return name, _core_deck(corner, name, [code], None if code == NOMINAL_CODE else code)
+    return name, _core_deck(corner, name, [code], None if code == NOMINAL_CODE else code,
+                            trimmed.bench)
 
 
 def at_code(trimmed, figures, folder):
@@ -156,7 +164,8 @@ def at_code(trimmed, figures, folder):
     both saw one mismatch draw.
     """
     code = trimmed.result.code
-    again, ramp = _read_core(f"check_c{code}", [code], code != NOMINAL_CODE, figures, folder)
+    again, ramp = _read_core(f"check_c{code}", [code], code != NOMINAL_CODE, figures, folder,
+                             trimmed.bench)
     ramp = ramp or trimmed.nominal
     params = dict(trimmed.params)
     params.update(ramp_params(ramp["terms"]))
@@ -167,8 +176,8 @@ def at_code(trimmed, figures, folder):
     return Checked(params, ramp, 100 * (again[code] / trimmed.currents[code] - 1))
 
 
-def model_at_corner(corner):
-    trimmed = trim_model(corner)
+def model_at_corner(corner, bench=COLUMN_RAMP):
+    trimmed = trim_model(corner, bench)
     name, text = check_deck(corner, trimmed)
     return trimmed, at_code(trimmed, *run(corner, name, text))
 

@@ -4,12 +4,17 @@
 import math
 import os
 import sys
+from collections import namedtuple
 
 LSB_V = 0.8 / 1024
 CYCLE_S = 10e-9
 INL_HIGH_V, INL_LOW_V = 1.2, 0.4
 RELEASE_DELAY_S = 2 * CYCLE_S
 RESET_SETTLE_S = 650e-9
+
+# grading from `start` after release, and the reset level read `settle` after close
+Window = namedtuple("Window", "start settle")
+COLUMN = Window(RELEASE_DELAY_S, RESET_SETTLE_S)
 
 
 class RampError(Exception):
@@ -78,7 +83,7 @@ def fit_line(points):
     return mean_v - slope * mean_t, slope
 
 
-def _fit(time, ramp, rst):
+def _fit(time, ramp, rst, window):
     threshold = 0.5 * max(rst)
     release, index = crossing(time, rst, threshold, rising=False)
     close, _ = crossing(time, rst, threshold, rising=True, start=index)
@@ -89,7 +94,7 @@ def _fit(time, ramp, rst):
     # the reset driver switches while rst is still on its edge, so the last cycle before
     # close carries the switch's kick and is not graded
     graded = [(t, v) for t, v in zip(time, ramp)
-              if release + RELEASE_DELAY_S <= t <= close - CYCLE_S
+              if release + window.start <= t <= close - CYCLE_S
               and INL_LOW_V <= v <= INL_HIGH_V]
     intercept, slope = fit_line(graded)
     if slope >= 0:
@@ -97,13 +102,13 @@ def _fit(time, ramp, rst):
     return release, close, reset_level, graded, intercept, slope
 
 
-def model_terms(time, ramp, rst, points=33):
+def model_terms(time, ramp, rst, points=33, window=COLUMN):
     """The model's ramp: reset level, start delay and residual against the best-fit line.
 
     The line reaches the reset level t_start after release. The residual is the ramp less
     the line, taken where the line passes each of `points` levels from 1.2 V to 0.4 V.
     """
-    release, close, reset_level, _, intercept, slope = _fit(time, ramp, rst)
+    release, close, reset_level, _, intercept, slope = _fit(time, ramp, rst, window)
     at_level = lambda level: (level - intercept) / slope
     start, end = at_level(reset_level), close - CYCLE_S
     step = (INL_HIGH_V - INL_LOW_V) / (points - 1)
@@ -121,16 +126,16 @@ def model_terms(time, ramp, rst, points=33):
     }
 
 
-def ramp_figures(time, ramp, rst):
-    release, close, reset_level, graded, intercept, slope = _fit(time, ramp, rst)
+def ramp_figures(time, ramp, rst, window=COLUMN):
+    release, close, reset_level, graded, intercept, slope = _fit(time, ramp, rst, window)
     line = lambda t: intercept + slope * t
 
     inl = max(abs(v - line(t)) for t, v in graded) / LSB_V
 
-    at = release + RELEASE_DELAY_S
+    at = release + window.start
     release_error = abs(sample(time, ramp, at) - line(at)) / LSB_V
 
-    settled = sample(time, ramp, close + RESET_SETTLE_S)
+    settled = sample(time, ramp, close + window.settle)
     reset_error = abs(settled - reset_level) / LSB_V
 
     return {

@@ -93,7 +93,8 @@ def test_at_code_scales_the_law_through_the_checked_slope(tmp_path):
               "S_bit3": 2400.0, "S_bit4": 13800.0, "S_bit5": 9600.0}
     terms = {"vref": 1.199, "t_start": 9e-9, "residual": [0.0] * 33, "slope": 78390.0}
     nominal = {"slope_vus": 0.07839, "terms": terms}
-    trimmed = characterise.Trimmed({30: 1.56}, nominal, {}, params, 0.0, TrimResult(30, {}))
+    trimmed = characterise.Trimmed({30: 1.56}, nominal, {}, params, 0.0, TrimResult(30, {}),
+                                   characterise.COLUMN_RAMP)
     checked = characterise.at_code(trimmed, {"idac_c30_ua": 1.5756}, tmp_path)
     assert checked.params["S0"] == pytest.approx(60000.0 * 1.005)
     assert checked.params["S_bit5"] == pytest.approx(9600.0 * 1.005)
@@ -104,6 +105,6 @@ def test_at_code_scales_the_law_through_the_checked_slope(tmp_path):
 def test_at_code_without_the_check_current_fails(tmp_path):
     from trim.trim import TrimResult
     trimmed = characterise.Trimmed({30: 1.56}, {"slope_vus": 0.078, "terms": {}}, {}, {}, 0.0,
-                                   TrimResult(30, {}))
+                                   TrimResult(30, {}), characterise.COLUMN_RAMP)
     with pytest.raises(SpiceError):
         characterise.at_code(trimmed, {}, tmp_path)
