@@ -1,36 +1,36 @@
 Inuslope row control, eight columns, through d_cosim
 
 * bench pins, 100 ohm sources into 10 fF of pin load (estimated)
-* START is taken at 45 ns, so the reset ramp starts at 885 ns and the signal ramp at 1965 ns
+* START is taken at 45 ns, so the reset ramp starts at 1005 ns and the signal ramp at 2085 ns
 vclk clk_src 0 pulse(0 {vddd} 4.95n 100p 100p 4.9n 10n)
 vrst rst_src 0 pwl(0 0 15n 0 15.1n {vddd})
 vstart start_src 0 pwl(0 0 41n 0 41.1n {vddd} 51n {vddd} 51.1n 0)
 vsettle settle_src 0 0
 
-* rd_col steps through the columns every 100 ns from 12.4 us
-vrc2 rc2_src 0 pwl(0 0 12800n 0 12800.1n {vddd})
-vrc1 rc1_src 0 pwl(0 0 12600n 0 12600.1n {vddd} 12800n {vddd} 12800.1n 0 13000n 0 13000.1n {vddd})
-vrc0 rc0_src 0 pwl(0 0 12500n 0 12500.1n {vddd} 12600n {vddd} 12600.1n 0 12700n 0 12700.1n {vddd}
-+ 12800n {vddd} 12800.1n 0 12900n 0 12900.1n {vddd} 13000n {vddd} 13000.1n 0 13100n 0 13100.1n {vddd})
+* rd_col steps through the columns every 100 ns from 12.68 us
+vrc2 rc2_src 0 pwl(0 0 13080n 0 13080.1n {vddd})
+vrc1 rc1_src 0 pwl(0 0 12880n 0 12880.1n {vddd} 13080n {vddd} 13080.1n 0 13280n 0 13280.1n {vddd})
+vrc0 rc0_src 0 pwl(0 0 12780n 0 12780.1n {vddd} 12880n {vddd} 12880.1n 0 12980n 0 12980.1n {vddd}
++ 13080n {vddd} 13080.1n 0 13180n 0 13180.1n {vddd} 13280n {vddd} 13280.1n 0 13380n 0 13380.1n {vddd})
 
 * Each cmp rises a chosen number of cycles after each ramp-start edge and falls 2 ns after the
 * ramp is reset. Crossings (reset, signal) in cycles: 0 (20.5, 120.5), 1 (30.5, 530.5),
 * 2 (40.5, 20.5), 3 (2.5, 1010.5), 4 (25.5, 3.5), 5 (none, 300.5), 6 (15.5, none),
 * 7 (69.5, 1029.5).
-vcmp0 cmp0_src 0 pwl(0 0 1089.95n 0 1090.05n {vddd} 1607n {vddd} 1607.1n 0
-+ 3169.95n 0 3170.05n {vddd} 12287n {vddd} 12287.1n 0)
-vcmp1 cmp1_src 0 pwl(0 0 1189.95n 0 1190.05n {vddd} 1607n {vddd} 1607.1n 0
-+ 7269.95n 0 7270.05n {vddd} 12287n {vddd} 12287.1n 0)
-vcmp2 cmp2_src 0 pwl(0 0 1289.95n 0 1290.05n {vddd} 1607n {vddd} 1607.1n 0
-+ 2169.95n 0 2170.05n {vddd} 12287n {vddd} 12287.1n 0)
-vcmp3 cmp3_src 0 pwl(0 0 909.95n 0 910.05n {vddd} 1607n {vddd} 1607.1n 0
-+ 12069.95n 0 12070.05n {vddd} 12287n {vddd} 12287.1n 0)
-vcmp4 cmp4_src 0 pwl(0 0 1139.95n 0 1140.05n {vddd} 1607n {vddd} 1607.1n 0
-+ 1999.95n 0 2000.05n {vddd} 12287n {vddd} 12287.1n 0)
-vcmp5 cmp5_src 0 pwl(0 0 4969.95n 0 4970.05n {vddd} 12287n {vddd} 12287.1n 0)
-vcmp6 cmp6_src 0 pwl(0 0 1039.95n 0 1040.05n {vddd} 1607n {vddd} 1607.1n 0)
-vcmp7 cmp7_src 0 pwl(0 0 1579.95n 0 1580.05n {vddd} 1607n {vddd} 1607.1n 0
-+ 12259.95n 0 12260.05n {vddd} 12287n {vddd} 12287.1n 0)
+vcmp0 cmp0_src 0 pwl(0 0 1209.95n 0 1210.05n {vddd} 1727n {vddd} 1727.1n 0
++ 3289.95n 0 3290.05n {vddd} 12407n {vddd} 12407.1n 0)
+vcmp1 cmp1_src 0 pwl(0 0 1309.95n 0 1310.05n {vddd} 1727n {vddd} 1727.1n 0
++ 7389.95n 0 7390.05n {vddd} 12407n {vddd} 12407.1n 0)
+vcmp2 cmp2_src 0 pwl(0 0 1409.95n 0 1410.05n {vddd} 1727n {vddd} 1727.1n 0
++ 2289.95n 0 2290.05n {vddd} 12407n {vddd} 12407.1n 0)
+vcmp3 cmp3_src 0 pwl(0 0 1029.95n 0 1030.05n {vddd} 1727n {vddd} 1727.1n 0
++ 12189.95n 0 12190.05n {vddd} 12407n {vddd} 12407.1n 0)
+vcmp4 cmp4_src 0 pwl(0 0 1259.95n 0 1260.05n {vddd} 1727n {vddd} 1727.1n 0
++ 2119.95n 0 2120.05n {vddd} 12407n {vddd} 12407.1n 0)
+vcmp5 cmp5_src 0 pwl(0 0 5089.95n 0 5090.05n {vddd} 12407n {vddd} 12407.1n 0)
+vcmp6 cmp6_src 0 pwl(0 0 1159.95n 0 1160.05n {vddd} 1727n {vddd} 1727.1n 0)
+vcmp7 cmp7_src 0 pwl(0 0 1699.95n 0 1700.05n {vddd} 1727n {vddd} 1727.1n 0
++ 12379.95n 0 12380.05n {vddd} 12407n {vddd} 12407.1n 0)
 
 rclk clk_src clk 100
 rrst rst_src rst_n 100
@@ -70,18 +70,17 @@ ain [clk rst_n start settle rc2 rc1 rc0 cmp7 cmp6 cmp5 cmp4 cmp3 cmp2 cmp1 cmp0]
 .model pin_in adc_bridge in_low={0.35*vddd} in_high={0.65*vddd} rise_delay=100p fall_delay=100p
 
 arow [dclk drst_n dstart dsettle drc2 drc1 drc0 dcmp7 dcmp6 dcmp5 dcmp4 dcmp3 dcmp2 dcmp1 dcmp0]
-+ [dline_rst daz dramp_rst dhold ddone drow_valid dunder dover
++ [daz dramp_rst dhold ddone drow_valid dunder dover
 + dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] row
 .model row d_cosim simulation="$ROOT/build/row" delay=100p
 
-aout [dline_rst daz dramp_rst dhold ddone drow_valid dunder dover
+aout [daz dramp_rst dhold ddone drow_valid dunder dover
 + dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
-+ [line_rst az ramp_rst hold done row_valid under over d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [az ramp_rst hold done row_valid under over d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
 + pin_out
 .model pin_out dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p t_fall=100p
 
 * output loads, 10 fF each (estimated)
-cline_rst line_rst 0 10f
 caz az 0 10f
 cramp_rst ramp_rst 0 10f
 chold hold 0 10f
@@ -104,9 +103,9 @@ cd0 d0 0 10f
 .csparam vhalf = {0.5*vddd}
 
 .control
-save clk start line_rst az ramp_rst hold done row_valid under over
+save az ramp_rst hold done row_valid under over
 + d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-tran 0.1n 13.2u
+tran 0.1n 13.5u
 
 * a failed measure keeps its old value, so preset each one and check it
 * column readout, 50 ns into each rd_col step, dout in two's complement
@@ -115,7 +114,7 @@ meas tran t_valid when v(row_valid)=vhalf rise=1
 if t_valid gt 0
   let column = 0
   while column lt 8
-    let t_read = 12450n + 100n * column
+    let t_read = 12730n + 100n * column
     let weight = 1
     let raw = 0
     let misses = 0
@@ -154,23 +153,11 @@ if t_valid gt 0
   end
 end
 
-* phase lengths from the output edges, and LINE_RESET from the edge that took START
-let t_start = -1
-meas tran t_start when v(start)=vhalf rise=1
-let t_taken = -1
-if t_start gt 0
-  meas tran t_taken when v(clk)=vhalf rise=1 td=$&t_start
-end
+* phase lengths from the output edges
 let t_az_on = -1
 meas tran t_az_on when v(az)=vhalf rise=1
 let t_az_off = -1
 meas tran t_az_off when v(az)=vhalf fall=1
-let t_line_off = -1
-meas tran t_line_off when v(line_rst)=vhalf fall=1
-if t_taken gt 0 & t_line_off gt 0
-  let line_reset_cycles = floor((t_line_off - t_taken) / 10n + 0.5)
-  echo "line_reset_cycles = $&line_reset_cycles"
-end
 if t_az_on gt 0 & t_az_off gt 0
   let az_cycles = floor((t_az_off - t_az_on) / 10n + 0.5)
   echo "az_cycles = $&az_cycles"

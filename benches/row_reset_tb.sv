@@ -5,7 +5,7 @@ module row_reset_tb #(
 );
 
   localparam int SelectBits = $clog2(Columns);
-  localparam int Outputs = 19;
+  localparam int Outputs = 18;
 
   logic                  clk = 1'b0;
   logic                  rst_n = 1'bx;
@@ -13,7 +13,7 @@ module row_reset_tb #(
   logic                  settle = 1'bx;
   logic [   Columns-1:0] cmp = 'x;
   logic [SelectBits-1:0] rd_col = 'x;
-  logic line_rst, az, ramp_rst, hold, done, row_valid, dout_under, dout_over;
+  logic az, ramp_rst, hold, done, row_valid, dout_under, dout_over;
   logic [10:0] dout;
 
   inuslope_row #(.Columns(Columns)) row (.*);
@@ -26,7 +26,7 @@ module row_reset_tb #(
 
   task automatic check_known(input string when);
     logic [Outputs-1:0] outputs;
-    outputs = {line_rst, az, ramp_rst, hold, done, row_valid, dout_under, dout_over, dout};
+    outputs = {az, ramp_rst, hold, done, row_valid, dout_under, dout_over, dout};
     for (int i = 0; i < Outputs; i++) begin
       if ($isunknown(outputs[i])) begin
         unknowns += 1;

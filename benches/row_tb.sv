@@ -7,9 +7,9 @@ module row_tb #(
   localparam int SelectBits = $clog2(Columns);
   localparam real Period = 10.0;
   localparam int MaxCycles = 3000;
-  localparam int LineResetCycles = 16;
   localparam int AutoZeroCycles = 64;
   localparam int HoldCycles = 4;
+  localparam int ReleaseCycles = 32;
   localparam int LeadCycles = 8;
   localparam int ResetCounts = 64;
   localparam int MidResetCycles = 32;
@@ -17,14 +17,13 @@ module row_tb #(
   localparam int ResetRampCycles = LeadCycles + ResetCounts;
   localparam int SignalRampCycles = LeadCycles + SignalCounts;
   // START to START with START held: the row, done and one idle cycle
-  localparam int BackToBackCycles = LineResetCycles + AutoZeroCycles + HoldCycles +
-      ResetRampCycles + MidResetCycles + HoldCycles + SignalRampCycles + 2;
+  localparam int BackToBackCycles = AutoZeroCycles + ReleaseCycles + ResetRampCycles +
+      MidResetCycles + HoldCycles + SignalRampCycles + 2;
   // comparator delay after a crossing, in cycles
   localparam real CmpDelay = 0.37;
 
   typedef enum {
     PhaseIdle,
-    PhaseLineReset,
     PhaseAutoZero,
     PhaseHoldR,
     PhaseRampR,
@@ -39,7 +38,8 @@ module row_tb #(
     StartOnce,
     StartHeld,
     StartPulsed,
-    StartInPhase
+    StartInPhase,
+    StartTwoCycles
   } start_pattern_t;
 
   typedef enum {
@@ -55,7 +55,7 @@ module row_tb #(
   logic                       settle = 1'b0;
   logic [        Columns-1:0] cmp = '0;
   logic [     SelectBits-1:0] rd_col = '0;
-  logic line_rst, az, ramp_rst, hold, done, row_valid, dout_under, dout_over;
+  logic az, ramp_rst, hold, done, row_valid, dout_under, dout_over;
   logic [10:0] dout;
 
   inuslope_row #(.Columns(Columns)) dut (.*);
@@ -172,13 +172,13 @@ module row_tb #(
   int read_col = 0;
 
   task automatic step;
-    logic [18:0] outputs;
+    logic [17:0] outputs;
     logic [10:0] dout_now;
     @(negedge clk);
     edges += 1;
 
     // Icarus misjudges $isunknown on a concatenation written in the call, so it reads a vector
-    outputs = {line_rst, az, ramp_rst, hold, done, row_valid, dout_under, dout_over, dout};
+    outputs = {az, ramp_rst, hold, done, row_valid, dout_under, dout_over, dout};
     check(!$isunknown(outputs), "unknown output");
 
     check(dout === 11'(held_result[read_col]) && dout_under === held_under[read_col] &&
@@ -233,31 +233,30 @@ module row_tb #(
   end
 
   // rows
-  // phase decode from the outputs: (line_rst, az, ramp_rst, hold, done)
+  // phase decode from the outputs: (az, ramp_rst, hold, done)
+  // IDLE and HOLD_R drive the same outputs, so the phase before tells them apart.
   function automatic phase_t decode(input phase_t last, input int hold_cycles);
-    case ({line_rst, az, ramp_rst, hold, done})
-      5'b10100: return last == PhaseDone ? PhaseIdle : PhaseLineReset;
-      5'b01100: return PhaseAutoZero;
-      5'b00100: return PhaseHoldR;
-      5'b00000: return last <= PhaseRampR ? PhaseRampR : PhaseRampS;
-      5'b00110: return hold_cycles <= MidResetCycles ? PhaseResetMid : PhaseHoldS;
-      5'b00101: return PhaseDone;
-      default:  return PhaseIllegal;
+    case ({az, ramp_rst, hold, done})
+      4'b1100: return PhaseAutoZero;
+      4'b0100: return last == PhaseAutoZero || last == PhaseHoldR ? PhaseHoldR : PhaseIdle;
+      4'b0000: return last <= PhaseRampR ? PhaseRampR : PhaseRampS;
+      4'b0110: return hold_cycles <= MidResetCycles ? PhaseResetMid : PhaseHoldS;
+      4'b0101: return PhaseDone;
+      default: return PhaseIllegal;
     endcase
   endfunction
 
   function automatic string phase_label(input phase_t phase);
     case (phase)
-      PhaseIdle:      return "IDLE";
-      PhaseLineReset: return "LINE_RESET";
-      PhaseAutoZero:  return "AUTO_ZERO";
-      PhaseHoldR:     return "HOLD_R";
-      PhaseRampR:     return "RAMP_R";
-      PhaseResetMid:  return "RESET_MID";
-      PhaseHoldS:     return "HOLD_S";
-      PhaseRampS:     return "RAMP_S";
-      PhaseDone:      return "DONE";
-      default:        return "no phase";
+      PhaseIdle:     return "IDLE";
+      PhaseAutoZero: return "AUTO_ZERO";
+      PhaseHoldR:    return "HOLD_R";
+      PhaseRampR:    return "RAMP_R";
+      PhaseResetMid: return "RESET_MID";
+      PhaseHoldS:    return "HOLD_S";
+      PhaseRampS:    return "RAMP_S";
+      PhaseDone:     return "DONE";
+      default:       return "no phase";
     endcase
   endfunction
 
@@ -304,9 +303,9 @@ module row_tb #(
       step();
       if (hold) hold_cycles += 1;
       now = decode(last, hold_cycles);
-      if (row_cycles == 0) check(now == PhaseLineReset, "START not taken from idle");
+      if (row_cycles == 0) check(now == PhaseAutoZero, "START not taken from idle");
       check(now != PhaseIllegal, $sformatf("outputs %b in no phase",
-                                           {line_rst, az, ramp_rst, hold, done}));
+                                           {az, ramp_rst, hold, done}));
       if (now != last && now != PhaseIllegal)
         check(now == last + 1 || (last == PhaseDone && now == PhaseIdle),
               $sformatf("%0s after %0s", phase_label(now), phase_label(last)));
@@ -330,21 +329,21 @@ module row_tb #(
       endcase
 
       case (pattern)
-        StartHeld:    start = 1'b1;
-        StartPulsed:  start = row_cycles % 7 == 3;
-        StartInPhase: start = now == start_in;
-        default:      start = 1'b0;
+        StartHeld:      start = 1'b1;
+        StartPulsed:    start = row_cycles % 7 == 3;
+        StartInPhase:   start = now == start_in;
+        StartTwoCycles: start = row_cycles == 0;
+        default:        start = 1'b0;
       endcase
     end
     if (pattern != StartHeld) start = 1'b0;
     settle = 1'b0;
 
     check(row_cycles < MaxCycles, "row never finished");
-    check(counts[PhaseLineReset] == LineResetCycles,
-          $sformatf("LINE_RESET %0d cycles", counts[PhaseLineReset]));
     check(counts[PhaseAutoZero] == AutoZeroCycles,
           $sformatf("AUTO_ZERO %0d cycles", counts[PhaseAutoZero]));
-    check(counts[PhaseHoldR] == HoldCycles, $sformatf("HOLD_R %0d cycles", counts[PhaseHoldR]));
+    check(counts[PhaseHoldR] == ReleaseCycles,
+          $sformatf("HOLD_R %0d cycles", counts[PhaseHoldR]));
     check(counts[PhaseRampR] == ResetRampCycles,
           $sformatf("RAMP_R %0d cycles", counts[PhaseRampR]));
     check(counts[PhaseResetMid] + counts[PhaseHoldS] == MidResetCycles + hold_s_expected,
@@ -369,7 +368,7 @@ module row_tb #(
   endtask
 
   task automatic check_cleared;
-    check(line_rst && ramp_rst && !az && !hold && !done, "phase outputs not in reset");
+    check(ramp_rst && !az && !hold && !done, "phase outputs not in reset");
     check(!row_valid && dout == 0 && !dout_under && !dout_over, "readout not cleared");
     ->columns_cleared;
   endtask
@@ -377,7 +376,7 @@ module row_tb #(
   task automatic check_idle(input int idle_cycles);
     repeat (idle_cycles) begin
       step();
-      check({line_rst, az, ramp_rst, hold, done} == 5'b10100, "not idle");
+      check({az, ramp_rst, hold, done} == 4'b0100, "not idle");
     end
   endtask
 
@@ -487,7 +486,7 @@ module row_tb #(
 
   task automatic start_ignored;
     start_during("START pulsed every 7 cycles", StartPulsed);
-    start_during("START held through LINE_RESET", StartInPhase, PhaseLineReset);
+    start_during("START high for two cycles", StartTwoCycles);
     start_during("START held through AUTO_ZERO", StartInPhase, PhaseAutoZero);
     start_during("START held through HOLD_R", StartInPhase, PhaseHoldR);
     start_during("START held through RAMP_R", StartInPhase, PhaseRampR);
@@ -562,7 +561,7 @@ module row_tb #(
   endtask
 
   task automatic reset_cases;
-    reset_during(PhaseLineReset, 8);
+    reset_during(PhaseAutoZero, 1);
     reset_during(PhaseAutoZero, 30);
     reset_during(PhaseHoldR, 2);
     reset_during(PhaseRampR, 5);

@@ -9,7 +9,6 @@ module inuslope_row #(
     input  logic                       settle,
     input  logic [        Columns-1:0] cmp,
     input  logic [$clog2(Columns)-1:0] rd_col,
-    output logic                       line_rst,
     output logic                       az,
     output logic                       ramp_rst,
     output logic                       hold,
@@ -20,17 +19,17 @@ module inuslope_row #(
     output logic                       dout_over
 );
 
-  localparam int LineResetCycles = 16;
   localparam int AutoZeroCycles = 64;
   localparam int HoldCycles = 4;
+  // the line settles from the columns' release of auto-zero before the reset ramp
+  localparam int ReleaseCycles = 32;
   localparam int LeadCycles = 8;
   localparam int ResetCounts = 64;
   localparam int MidResetCycles = 32;
   localparam int SignalCounts = 1024;
 
-  typedef enum logic [3:0] {
+  typedef enum logic [2:0] {
     IDLE,
-    LINE_RESET,
     AUTO_ZERO,
     HOLD_R,
     RAMP_R,
@@ -90,7 +89,6 @@ module inuslope_row #(
       phase     <= IDLE;
       timer     <= '0;
       count     <= '0;
-      line_rst  <= 1'b1;
       az        <= 1'b0;
       ramp_rst  <= 1'b1;
       hold      <= 1'b0;
@@ -108,27 +106,17 @@ module inuslope_row #(
       case (phase)
         IDLE: begin
           if (start) begin
-            phase <= LINE_RESET;
+            phase <= AUTO_ZERO;
             clear <= 1'b1;
+            az    <= 1'b1;
             timer <= '0;
-          end
-        end
-
-        LINE_RESET: begin
-          if (timer == 6'(LineResetCycles - 1)) begin
-            phase    <= AUTO_ZERO;
-            clear    <= 1'b0;
-            line_rst <= 1'b0;
-            az       <= 1'b1;
-            timer    <= '0;
-          end else begin
-            timer <= timer + 6'd1;
           end
         end
 
         AUTO_ZERO: begin
           if (timer == 6'(AutoZeroCycles - 1)) begin
             phase <= HOLD_R;
+            clear <= 1'b0;
             az    <= 1'b0;
             timer <= '0;
           end else begin
@@ -137,7 +125,7 @@ module inuslope_row #(
         end
 
         HOLD_R: begin
-          if (timer == 6'(HoldCycles - 1)) begin
+          if (timer == 6'(ReleaseCycles - 1)) begin
             phase    <= RAMP_R;
             ramp_rst <= 1'b0;
             down     <= 1'b1;
@@ -198,7 +186,6 @@ module inuslope_row #(
         // the columns copy their results at the edge that ends this cycle
         DONE: begin
           phase     <= IDLE;
-          line_rst  <= 1'b1;
           row_valid <= 1'b1;
         end
 

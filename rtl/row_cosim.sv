@@ -2,10 +2,10 @@
 
 module row_cosim (
     input  wire [14:0] in,
-    output wire [18:0] out
+    output wire [17:0] out
 );
 
-  wire [18:0] core;
+  wire [17:0] core;
 
   inuslope_row #(
       .Columns(8)
@@ -16,7 +16,6 @@ module row_cosim (
       .settle    (in[11]),
       .rd_col    (in[10:8]),
       .cmp       (in[7:0]),
-      .line_rst  (core[18]),
       .az        (core[17]),
       .ramp_rst  (core[16]),
       .hold      (core[15]),
@@ -29,7 +28,7 @@ module row_cosim (
 
   // A simulator sees no reset edge while rst_n is low from time zero, so the flops would start
   // from their initial values. Silicon holds them in reset at that level, so the outputs show
-  // the reset state (line_rst and ramp_rst high) until rst_n rises.
-  assign out = in[13] ? core : 19'h5_0000;
+  // the reset state (ramp_rst high) until rst_n rises.
+  assign out = in[13] ? core : 18'h1_0000;
 
 endmodule

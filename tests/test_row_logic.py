@@ -37,8 +37,9 @@ def test_figure_of_another_name_is_not_taken():
 
 
 @pytest.mark.parametrize("name, value", [
-    ("LineResetCycles", 16), ("AutoZeroCycles", 64), ("HoldCycles", 4), ("LeadCycles", 8),
-    ("ResetCounts", 64), ("MidResetCycles", 32), ("SignalCounts", 1024),
+    ("AutoZeroCycles", 64), ("HoldCycles", 4), ("ReleaseCycles", 32), ("LeadCycles", 8),
+    ("ResetCounts", 64),
+    ("MidResetCycles", 32), ("SignalCounts", 1024),
 ])
 def test_phase_lengths_are_readable(name, value):
     rtl = (Path(__file__).parent.parent / "rtl" / "inuslope_row.sv").read_text()
