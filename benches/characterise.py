@@ -18,10 +18,10 @@ CODES = range(64)
 COMPARATOR = "comparator.sp"
 LEVELS = ("zero", "mid", "full")
 
-# the deck whose ramp the model takes, the window it is graded in, the levels above its
-# cells, and the fixture that a script types out for it
-RampBench = namedtuple("RampBench", "deck window levels fixture")
-COLUMN_RAMP = RampBench("ramp.sp", rampfit.COLUMN, (), "")
+# the deck whose ramp the model takes, the window it is graded in, and the files it includes
+# beside its cells
+RampBench = namedtuple("RampBench", "deck window levels")
+COLUMN_RAMP = RampBench("ramp.sp", rampfit.COLUMN, ())
 
 
 def _core_netlist(deck):
@@ -59,8 +59,7 @@ def _core_deck(corner, name, codes, ramp_code, bench):
     if ramp_code is not None:
         lines += _set_code(corner, ramp_code)
         lines.append(ramp_control.strip())
-    fixture = [bench.fixture] if bench.fixture else []
-    body = "\n".join([netlist.strip()] + fixture + [".control"] + lines + [".endc"])
+    body = "\n".join([netlist.strip(), ".control"] + lines + [".endc"])
     return deck_text(corner, f"ramp core, {name}", body, bench.levels)
 
 

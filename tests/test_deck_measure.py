@@ -366,3 +366,45 @@ def test_readout_leaves_no_file(tmp_path, deck):
 def test_readout_missing_pin(tmp_path, deck):
     with pytest.raises(SpiceError, match="non-existent|under"):
         readout_run(tmp_path, deck, edits=[("Vunder under 0", "Vunder undr 0")])
+
+
+# line driver loop gain
+
+def line_hand(scale=1):
+    """Worst phase margin of line_loop.sp's two loops, the same in every state."""
+    margins = []
+    for c_line in (1e-12, 3e-12):
+        def loop_gain(f):
+            return (scale * 1e-3 * stage(100e3, 160e-12, f) * 1e-3 * stage(1e3, 1e-12, f)
+                    * 1e-3 * stage(10e3, 0.5e-12 + c_line, f))
+        margins.append(crossover(loop_gain)[1])
+    return {"pm_deg": min(margins)}
+
+
+def line_run(tmp_path, **params):
+    body = deck_lines("line_loop.sp", "Vp1", "Ip1", "Vp256", "Ip256") + "\n" + control(
+        "line_loop.sp")
+    return simulate(tmp_path, "line_loop.sp", body, "line", **params)
+
+
+def test_line_loop_known(tmp_path):
+    assert_hand(line_run(tmp_path), line_hand())
+
+
+def test_line_loop_doubled(tmp_path):
+    figures = line_run(tmp_path, scale=2)
+    assert_hand(figures, line_hand(scale=2))
+    with pytest.raises(AssertionError):
+        assert_hand(figures, line_hand())
+
+
+def test_line_loop_positive_feedback(tmp_path):
+    with pytest.raises(SpiceError, match="measure"):
+        line_run(tmp_path, scale=-1)
+    printed = parse_figures((tmp_path / "line" / "run.log").read_text(), required=False)
+    assert "pm_deg" not in printed
+
+
+def test_line_loop_missing_node(tmp_path):
+    with pytest.raises(SpiceError):
+        line_run(tmp_path, edits=[("Xh256 lvl drive256 ramp256", "Xh256 lvl drive256 ramp_256")])

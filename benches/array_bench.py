@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Array bench: the reduced row on transistors with the row control in d_cosim.
+
+The trim code comes from the procedure run on the model characterised from the ramp that the
+last column sees. Each row is double sampled: a dark row, a bright row and, outside the
+mismatch samples, the bright row's last column alone in a dark row.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import characterise, rampfit, row  # noqa: E402
+from benches.spicerun import Corner, SpiceError, deck_text, need, run_parallel  # noqa: E402
+from model import model  # noqa: E402
+
+# graded from the first product code, a zero input's crossing 20 cycles into the ramp, and
+# the reset level read where the next row's reset ramp would start, after done, an idle
+# cycle, auto-zero and the release hold
+ROW_WINDOW = rampfit.Window(
+    200e-9, (2 + row.AUTO_ZERO_CYCLES + row.RELEASE_CYCLES) * row.CYCLE - 1e-9)
+ROW_RAMP = characterise.RampBench("row_ramp.sp", ROW_WINDOW, row.LEVELS)
+DARK_LSB = 20.5
+BRIGHT_LSB = 900.0
+# the lone bright column's run ends past its crossing: the input, the pedestal, the
+# comparator's delay and the trimmed slope's error
+LONE_CYCLES = 1000
+LONE = row.REAL_COLUMNS - 1
+
+
+def row_deck(corner, name, code, inputs_lsb, others_lsb, stop=None, measured=None):
+    inputs = [level * row.LSB_V for level in inputs_lsb]
+    body = row.deck(code, inputs, others_lsb * row.LSB_V, model.ROOT, stop, measured)
+    return deck_text(corner, f"row, {name}, trim code {code}", body, row.LEVELS)
+
+
+def first_tap(folder):
+    """Ramp figures and model terms of the line at its first tap, from the run's waveform."""
+    try:
+        waveform = rampfit.read_waveform(folder / "ramp_first.txt")
+        figures = rampfit.ramp_figures(*waveform, window=ROW_WINDOW)
+        figures["terms"] = rampfit.model_terms(*waveform, window=ROW_WINDOW)
+    except rampfit.RampError as error:
+        raise SpiceError(f"first tap: {error}") from None
+    return figures
+
+
+def main():
+    corner = Corner()
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    trimmed = characterise.trim_model(corner, ROW_RAMP)
+    code = trimmed.result.code
+
+    check_name, check_text = characterise.check_deck(corner, trimmed)
+    decks = {check_name: check_text,
+             "dark": row_deck(corner, "dark", code, [DARK_LSB] * row.REAL_COLUMNS, DARK_LSB),
+             "bright": row_deck(corner, "bright", code, [BRIGHT_LSB] * row.REAL_COLUMNS,
+                                BRIGHT_LSB)}
+    lone = [DARK_LSB] * row.REAL_COLUMNS
+    lone[LONE] = BRIGHT_LSB
+    if not sample:
+        stop = row.phase_edges()["ramp_s"] + LONE_CYCLES * row.CYCLE
+        decks["lone_bright"] = row_deck(corner, "one bright column", code, lone, DARK_LSB, stop,
+                                        [LONE])
+    results = run_parallel(corner, decks, len(decks))
+
+    # the ramp at the chosen code, at both ends of the line; code 30 keeps the core run's ramp
+    check_figures, check_folder = results[check_name]
+    checked = characterise.at_code(trimmed, check_figures, check_folder)
+    if code == characterise.NOMINAL_CODE:
+        check_folder = corner.directory / "core"
+    last = checked.ramp
+    first = first_tap(check_folder)
+
+    dark = row.row_results(results["dark"][0])
+    bright = row.row_results(results["bright"][0])
+    gain = characterise.NOMINAL_SLOPE_VUS / last["slope_vus"]
+
+    print(f"trim_code = {code}")
+    print(f"trim_at_end = {int(trimmed.result.at_end)}")
+    print(f"slope_err_pct = {characterise.error_pct(last['slope_vus']):.4f}")
+    print(f"slope_untrimmed_err_pct = {characterise.error_pct(trimmed.nominal['slope_vus']):.4f}")
+    print(f"inl_last_lsb = {last['inl_lsb']:.4f}")
+    print(f"inl_first_lsb = {first['inl_lsb']:.4f}")
+    print(f"lag_lsb = {row.lag_lsb(first['terms'], last['terms']):.4f}")
+    print(f"reset_error_lsb = {last['reset_error_lsb']:.5f}")
+    for name, results_row in (("dark", dark), ("bright", bright)):
+        for column, result in enumerate(results_row):
+            print(f"{name}_code_{column} = {result['code']}")
+            print(f"{name}_crossing_{column} = {result['crossing']:.4f}")
+    print(f"fpn_dark_lsb = {row.spread(r['crossing'] for r in dark):.4f}")
+    print(f"fpn_bright_lsb = {row.spread(r['crossing'] for r in bright):.4f}")
+    print(f"dark_err_codes = {row.worst_error(dark, [DARK_LSB] * row.REAL_COLUMNS):.3f}")
+    print(f"bright_err_codes = "
+          f"{row.worst_error(bright, [BRIGHT_LSB * gain] * row.REAL_COLUMNS):.3f}")
+    print(f"gap_codes = {max(row.worst_gap(dark), row.worst_gap(bright)):.3f}")
+    flags = sum(r["under"] + r["over"] for r in dark + bright)
+    print(f"flagged_columns = {flags}")
+
+    supplies = need(results["dark"][0], "vdda_ua", "vdda_line_ua", "vdda_col_ua")
+    print(f"head_idd_ua = {supplies[0]:.2f}")
+    print(f"driver_idd_ua = {supplies[1]:.2f}")
+    print(f"column_idd_ua = {supplies[2] / row.COLUMNS:.3f}")
+    print(f"row_idd_ua = {sum(supplies):.1f}")
+    if not sample:
+        alone = row.crossings(results["lone_bright"][0], [LONE])[0]
+        print(f"flat_vs_one_lsb = {abs(bright[LONE]['crossing'] - alone):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    characterise.command(main, "array")

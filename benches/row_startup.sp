@@ -1,0 +1,86 @@
+row start-up, supply ramp with reset held and 256 columns in auto-zero
+
+.include ../cells/inuslope_array.sp
+.include column_copies.sp
+
+* supply rises in 1 us; iref and the inputs follow it
+Vdda vdda 0 pwl(0 0 1u {vdd})
+Iref vdda iref pwl(0 0 1u 10u)
+Rref vdda iref 1g
+Vref vref_src 0 pwl(0 0 1u 1.2)
+Rref_src vref_src vref 1k
+
+* trim code 30, reset and auto-zero held high, each through its own source resistance
+Rt5 0 t5 1k
+Rt4 vdda t4 1k
+Rt3 vdda t3 1k
+Rt2 vdda t2 1k
+Rt1 vdda t1 1k
+Rt0 0 t0 1k
+Rrst vdda rst 1k
+Raz vdda az 1k
+
+Xhead vdda vdda 0 iref vref rst t5 t4 t3 t2 t1 t0 sum ramp ramp line0 nbc0 vrefc0 row_head
+Xs1 0 line0 line1 nbc0 nbc1 vrefc0 vrefc1 row_section
+Xs2 0 line1 line2 nbc1 nbc2 vrefc1 vrefc2 row_section
+Xs3 0 line2 line3 nbc2 nbc3 vrefc2 vrefc3 row_section
+Xs4 0 line3 line4 nbc3 nbc4 vrefc3 vrefc4 row_section
+Xs5 0 line4 line5 nbc4 nbc5 vrefc4 vrefc5 row_section
+Xs6 0 line5 line6 nbc5 nbc6 vrefc5 vrefc6 row_section
+Xs7 0 line6 line7 nbc6 nbc7 vrefc6 vrefc7 row_section
+Xs8 0 line7 line8 nbc7 nbc8 vrefc7 vrefc8 row_section
+
+* 32 columns a section in scaled copies, 31 on the last beside one comparator, inputs at the
+* reset level through their lines
+Vcols vcols_src 0 pwl(0 0 1u 1.2)
+Rcols vcols_src vcols 20
+Ccols vcols 0 256p
+Xc1 vdda 0 iref nbc1 vrefc1 vcols line1 az cmpx1 column_x32
+Xc2 vdda 0 iref nbc2 vrefc2 vcols line2 az cmpx2 column_x32
+Xc3 vdda 0 iref nbc3 vrefc3 vcols line3 az cmpx3 column_x32
+Xc4 vdda 0 iref nbc4 vrefc4 vcols line4 az cmpx4 column_x32
+Xc5 vdda 0 iref nbc5 vrefc5 vcols line5 az cmpx5 column_x32
+Xc6 vdda 0 iref nbc6 vrefc6 vcols line6 az cmpx6 column_x32
+Xc7 vdda 0 iref nbc7 vrefc7 vcols line7 az cmpx7 column_x32
+Xc8 vdda 0 iref nbc8 vrefc8 vcols line8 az cmpx8 column_x31
+Xcol vdda 0 iref nbc8 vrefc8 vcols line8 az cmp comparator
+Ccmp cmp 0 10f
+
+.options method=gear reltol=1e-4 klu
+.save v(ramp) v(line8) v(nbc8) v(vrefc8)
+.save @m.xcol.xcore.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xcol.xcore.xmt2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xcol.xcore.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xcol.xcore.xmt4.msky130_fd_pr__nfet_01v8[id]
+
+.control
+tran 2n 40u uic
+
+* settle times from the supply at 90% (0.9 us); the run is long enough that its end is settled
+let last = length(v(ramp)) - 1
+let tail = @m.xcol.xcore.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xcore.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xcore.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xcore.xmt4.msky130_fd_pr__nfet_01v8[id]
+let ramp_error = abs(v(ramp) - v(ramp)[last])
+let line_error = abs(v(line8) - v(line8)[last])
+let nbc_error = abs(v(nbc8) - v(nbc8)[last])
+let vrefc_error = abs(v(vrefc8) - v(vrefc8)[last])
+* the tail current is judged within 1%, so its error is scaled to read 1m there
+let tail_error = abs(tail/tail[last] - 1)*0.1
+let worst = 0
+let found = 0
+foreach name ramp line nbc vrefc tail
+  let t_settle = -1
+  meas tran t_settle when {$name}_error=1m cross=last
+  if t_settle gt 0.9u
+    let settle = (t_settle - 0.9u)*1e6
+    echo {$name}_settle_us = $&settle
+    let found = found + 1
+    if settle gt worst
+      let worst = settle
+    end
+  end
+end
+if found eq 5
+  echo settle_us = $&worst
+end
+let tail_ua = tail[last]*1e6
+echo tail_ua = $&tail_ua
+.endc
+.end

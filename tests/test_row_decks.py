@@ -1,0 +1,104 @@
+import cmath
+import math
+
+import pytest
+
+from benches import bias_loops
+from benches.spicerun import SpiceError, deck_text, need, run
+from benches.spicerun import bench_body
+from tests.test_deck_measure import CASES, control, known_corner, simulate
+
+
+def saved(deck):
+    """The deck's .save lines and its control section."""
+    lines = [line for line in bench_body(deck).splitlines() if line.startswith(".save")]
+    return "\n".join(lines + [control(deck)])
+
+
+# start-up
+
+def startup_run(tmp_path, **params):
+    return simulate(tmp_path, "row_startup.sp", saved("row_startup.sp"), "startup", **params)
+
+
+def test_startup_known(tmp_path):
+    figures = startup_run(tmp_path)
+    for name, settle in (("ramp", 2.1), ("line", 4.1), ("nbc", 1.1), ("vrefc", 3.1), ("tail", 5.1)):
+        assert need(figures, f"{name}_settle_us")[0] == pytest.approx(settle, abs=0.02), name
+    assert need(figures, "settle_us")[0] == pytest.approx(5.1, abs=0.02)
+
+
+@pytest.mark.parametrize("slowest", ["t_ramp", "t_nbc"])
+def test_startup_worst_either_way(tmp_path, slowest):
+    figures = startup_run(tmp_path, t_tail="2.5u", **{slowest: "9u"})
+    assert need(figures, "settle_us")[0] == pytest.approx(8.1, abs=0.02)
+
+
+def test_startup_unsettled_line(tmp_path):
+    figures = startup_run(tmp_path, edits=[("{t_line + 2u} 1.2)", "{t_line + 2u} 1.19 40u 1.2)")])
+    assert need(figures, "settle_us")[0] == pytest.approx(35.8, abs=0.05)
+
+
+# kicks
+
+def kick_run(tmp_path, **params):
+    return simulate(tmp_path, "row_kick.sp", saved("row_kick.sp"), "kick", **params)
+
+
+def test_kick_known(tmp_path):
+    figures = kick_run(tmp_path)
+    assert need(figures, "nb_kick_uv")[0] == pytest.approx(12.0, abs=0.05)
+    assert need(figures, "nbc_kick_mv")[0] == pytest.approx(6.0, abs=0.01)
+    assert need(figures, "tail_change_pct")[0] == pytest.approx(5.0, rel=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kick_either_sign(tmp_path, sign):
+    figures = kick_run(tmp_path, nb_sign=sign, nb_kick="40u")
+    assert need(figures, "nb_kick_uv")[0] == pytest.approx(40.0, abs=0.1)
+
+
+def test_kick_crossing_row(tmp_path):
+    figures = kick_run(tmp_path, edits=[("Vcmp cmpx8 0 0", "Vcmp cmpx8 0 pwl(0 0 2u 0 2.1u 1.8)")])
+    assert "nb_kick_uv" not in figures
+
+
+# bias loops
+
+def loop_figures(tmp_path, scale=1):
+    circuit = "\n".join([
+        "Vbreak a b dc 0 ac 1",
+        f"G1 n1 0 b 0 {scale * 1e-3}", "R1 n1 0 100k", "C1 n1 0 160p",
+        "G2 n2 0 n1 0 1m", "R2 n2 0 10k", "C2 n2 0 1p",
+        "E3 a 0 n2 0 -1", "Rb b 0 1g"])
+    corner = known_corner(tmp_path, CASES / "supply.sp")
+    body = circuit + "\n" + "\n".join(bias_loops.control("-v(a)/v(b)"))
+    figures, _ = run(corner, "loop", deck_text(corner, "known loop", body))
+    return figures
+
+
+def loop_hand(scale=1):
+    def gain(f):
+        return scale * 1e-3 * 100e3 / (1 + 2j * math.pi * f * 100e3 * 160e-12) * 1e-3 * 10e3 / (
+            1 + 2j * math.pi * f * 10e3 * 1e-12)
+    low, high = 1.0, 1e10
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    return 180 + math.degrees(cmath.phase(gain(low))), low / 1e6
+
+
+@pytest.mark.parametrize("scale", [1, 2])
+def test_loop_known(tmp_path, scale):
+    margin, crossover = loop_hand(scale)
+    figures = loop_figures(tmp_path, scale)
+    assert need(figures, "pm_deg")[0] == pytest.approx(margin, abs=0.5)
+    assert need(figures, "f0_mhz")[0] == pytest.approx(crossover, rel=0.01)
+    other_margin, _ = loop_hand(3 - scale)
+    assert need(figures, "pm_deg")[0] != pytest.approx(other_margin, abs=0.5)
+
+
+def test_loop_positive_feedback(tmp_path):
+    figures = loop_figures(tmp_path, -1)
+    with pytest.raises(SpiceError):
+        need(figures, "pm_deg")
