@@ -52,7 +52,9 @@ Xquiet vdda 0 iref nbc8 vrefc8 quiet line8 az cmpq comparator
 Cq cmpq 0 10f
 
 .options method=gear reltol=1e-4 klu
-.save v(xhead.nb) v(nbc8) v(cmpx8)
+* nb read as the gate voltage of a bias mirror unit, which a probe reaches however the head
+* is wired
+.save v(nbc8) v(cmpx8) @m.xhead.xbias.xmr1.msky130_fd_pr__nfet_01v8[vgs]
 .save @m.xquiet.xcore.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xquiet.xcore.xmt2.msky130_fd_pr__nfet_01v8[id]
 .save @m.xquiet.xcore.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xquiet.xcore.xmt4.msky130_fd_pr__nfet_01v8[id]
 
@@ -67,7 +69,8 @@ let nbc_az = -1
 let nb_az = -1
 let tail_az = -1
 meas tran nbc_az find v(nbc8) at=0.99u
-meas tran nb_az find v(xhead.nb) at=0.99u
+let nb = @m.xhead.xbias.xmr1.msky130_fd_pr__nfet_01v8[vgs]
+meas tran nb_az find nb at=0.99u
 meas tran tail_az find tail at=0.99u
 foreach name nbc_az nb_az tail_az
   if $name le 0
@@ -76,7 +79,7 @@ foreach name nbc_az nb_az tail_az
   end
 end
 let nbc_uv = (v(nbc8) - nbc_az)*1e6
-let nb_uv = (v(xhead.nb) - nb_az)*1e6
+let nb_uv = (nb - nb_az)*1e6
 let tail_ppm = (tail/tail_az - 1)*1e6
 
 foreach name nbc_high nbc_low nb_high nb_low tail_high tail_low cmp_high

@@ -21,8 +21,13 @@ XMt4 tail gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8
 Vtail tail 0 0.05
 Xcore tail gate core
 .ends
+.subckt bias nb
+Vd d 0 0.5
+XMr1 d nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8
+.ends
 .subckt head
 Vnb nb 0 pwl(0 0.668 1.05u 0.668 1.1u {0.668 + nb_sign*nb_kick} 1.3u 0.668)
+Xbias nb bias
 .ends
 
 Xhead head
