@@ -1,9 +1,9 @@
-CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml signoff/row_full.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 CROSSING_BENCHES := startup opamp dac ramp comparator azloop noise
 
-.PHONY: all test unit signoff conversion crossings clean layout layout-gds layout-plot
+.PHONY: all test unit signoff conversion crossings row-full clean layout layout-gds layout-plot
 
 include mk/logic.mk
 
@@ -49,6 +49,12 @@ crossings:
 	        --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
 	    cat build/crossings/$$corner.txt; \
 	done; $(PYTHON) doc/crossings.py build/crossings doc/crossings.rst || status=1; exit $$status
+
+# the whole row of 256 transistor columns at tt, dark and bright, outside ci; about an hour
+row-full: all layout row-cosim-full
+	mkdir -p build/row_full
+	git describe --always --dirty --abbrev=12 > build/row_full/commit.txt
+	signoff sim signoff/row_full.toml row_full --corner tt --samples 0 2>&1 | tee build/row_full/run.txt
 
 clean:
 	rm -rf build

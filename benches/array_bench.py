@@ -49,22 +49,40 @@ def first_tap(folder):
 
 def main():
     corner = Corner()
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    whole = sys.argv[1:] == ["--whole"]
+    # the ramp's own figures, the supplies and the lone column are judged at the nominal draw
+    nominal = not os.environ.get("SIGNOFF_SEED") and not whole
+    columns = row.COLUMNS if whole else row.REAL_COLUMNS
     trimmed = characterise.trim_model(corner, ROW_RAMP)
     code = trimmed.result.code
 
-    check_name, check_text = characterise.check_deck(corner, trimmed)
-    decks = {check_name: check_text,
-             "dark": row_deck(corner, "dark", code, [DARK_LSB] * row.REAL_COLUMNS, DARK_LSB),
-             "bright": row_deck(corner, "bright", code, [BRIGHT_LSB] * row.REAL_COLUMNS,
-                                BRIGHT_LSB)}
-    lone = [DARK_LSB] * row.REAL_COLUMNS
-    lone[LONE] = BRIGHT_LSB
-    if not sample:
+    decks = {"dark": row_deck(corner, "dark", code, [DARK_LSB] * columns, DARK_LSB),
+             "bright": row_deck(corner, "bright", code, [BRIGHT_LSB] * columns, BRIGHT_LSB)}
+    if nominal:
+        check_name, check_text = characterise.check_deck(corner, trimmed)
+        decks[check_name] = check_text
+        lone = [DARK_LSB] * columns
+        lone[LONE] = BRIGHT_LSB
         stop = row.phase_edges()["ramp_s"] + LONE_CYCLES * row.CYCLE
         decks["lone_bright"] = row_deck(corner, "one bright column", code, lone, DARK_LSB, stop,
                                         [LONE])
     results = run_parallel(corner, decks, len(decks))
+
+    dark = row.row_results(results["dark"][0], columns)
+    bright = row.row_results(results["bright"][0], columns)
+    print(f"trim_code = {code}")
+    print(f"trim_at_end = {int(trimmed.result.at_end)}")
+    for name, results_row in (("dark", dark), ("bright", bright)):
+        for column, result in enumerate(results_row):
+            print(f"{name}_code_{column} = {result['code']}")
+            print(f"{name}_crossing_{column} = {result['crossing']:.4f}")
+    print(f"fpn_dark_lsb = {row.spread(r['crossing'] for r in dark):.4f}")
+    print(f"fpn_bright_lsb = {row.spread(r['crossing'] for r in bright):.4f}")
+    print(f"dark_err_codes = {row.worst_error(dark, [DARK_LSB] * columns):.3f}")
+    print(f"gap_codes = {max(row.worst_gap(dark), row.worst_gap(bright)):.3f}")
+    print(f"flagged_columns = {sum(r['under'] + r['over'] for r in dark + bright)}")
+    if not nominal:
+        return 0
 
     # the ramp at the chosen code, at both ends of the line; code 30 keeps the core run's ramp
     check_figures, check_folder = results[check_name]
@@ -73,40 +91,22 @@ def main():
         check_folder = corner.directory / "core"
     last = checked.ramp
     first = first_tap(check_folder)
-
-    dark = row.row_results(results["dark"][0])
-    bright = row.row_results(results["bright"][0])
     gain = characterise.NOMINAL_SLOPE_VUS / last["slope_vus"]
-
-    print(f"trim_code = {code}")
-    print(f"trim_at_end = {int(trimmed.result.at_end)}")
+    print(f"bright_err_codes = {row.worst_error(bright, [BRIGHT_LSB * gain] * columns):.3f}")
     print(f"slope_err_pct = {characterise.error_pct(last['slope_vus']):.4f}")
     print(f"slope_untrimmed_err_pct = {characterise.error_pct(trimmed.nominal['slope_vus']):.4f}")
     print(f"inl_last_lsb = {last['inl_lsb']:.4f}")
     print(f"inl_first_lsb = {first['inl_lsb']:.4f}")
     print(f"lag_lsb = {row.lag_lsb(first['terms'], last['terms']):.4f}")
     print(f"reset_error_lsb = {last['reset_error_lsb']:.5f}")
-    for name, results_row in (("dark", dark), ("bright", bright)):
-        for column, result in enumerate(results_row):
-            print(f"{name}_code_{column} = {result['code']}")
-            print(f"{name}_crossing_{column} = {result['crossing']:.4f}")
-    print(f"fpn_dark_lsb = {row.spread(r['crossing'] for r in dark):.4f}")
-    print(f"fpn_bright_lsb = {row.spread(r['crossing'] for r in bright):.4f}")
-    print(f"dark_err_codes = {row.worst_error(dark, [DARK_LSB] * row.REAL_COLUMNS):.3f}")
-    print(f"bright_err_codes = "
-          f"{row.worst_error(bright, [BRIGHT_LSB * gain] * row.REAL_COLUMNS):.3f}")
-    print(f"gap_codes = {max(row.worst_gap(dark), row.worst_gap(bright)):.3f}")
-    flags = sum(r["under"] + r["over"] for r in dark + bright)
-    print(f"flagged_columns = {flags}")
 
     supplies = need(results["dark"][0], "vdda_ua", "vdda_line_ua", "vdda_col_ua")
     print(f"head_idd_ua = {supplies[0]:.2f}")
     print(f"driver_idd_ua = {supplies[1]:.2f}")
     print(f"column_idd_ua = {supplies[2] / row.COLUMNS:.3f}")
     print(f"row_idd_ua = {sum(supplies):.1f}")
-    if not sample:
-        alone = row.crossings(results["lone_bright"][0], [LONE])[0]
-        print(f"flat_vs_one_lsb = {abs(bright[LONE]['crossing'] - alone):.4f}")
+    alone = row.crossings(results["lone_bright"][0], [LONE])[0]
+    print(f"flat_vs_one_lsb = {abs(bright[LONE]['crossing'] - alone):.4f}")
     return 0
 
 

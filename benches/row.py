@@ -36,8 +36,9 @@ READ_LEAD_CYCLES = 4
 READ_STEP_CYCLES = 2
 
 
-def phase_edges():
-    """Times of the row's phase boundaries, each on a rising clock edge."""
+def phase_edges(columns=REAL_COLUMNS):
+    """Times of the row's phase boundaries, each on a rising clock edge, for a readout of
+    `columns` columns."""
     edges = {}
     index = START_EDGE_INDEX
     for name, cycles in (("az", 0), ("hold_r", AUTO_ZERO_CYCLES),
@@ -45,7 +46,7 @@ def phase_edges():
                          ("hold_s", MID_RESET_CYCLES), ("ramp_s", HOLD_CYCLES),
                          ("done", LEAD_CYCLES + SIGNAL_COUNTS),
                          ("read", READ_LEAD_CYCLES),
-                         ("end", REAL_COLUMNS * READ_STEP_CYCLES + 2)):
+                         ("end", columns * READ_STEP_CYCLES + 2)):
         index += cycles
         edges[name] = FIRST_EDGE + index * CYCLE
     return edges
@@ -93,32 +94,56 @@ def _pin(name, waveform):
             f"C{name} {name} 0 10f"]
 
 
-def _read_waveform(edges, bit):
+def _read_waveform(edges, bit, columns):
     """rd_col bit `bit` stepping through the columns after done, one step every two cycles."""
     high = {0: "0", 1: "{vddd}"}
     points = ["0 0"]
     level = 0
-    for column in range(REAL_COLUMNS):
+    for column in range(columns):
         value = (column >> bit) & 1
         if value != level:
             at = edges["read"] + column * READ_STEP_CYCLES * CYCLE + 2e-9
             points += [f"{at:.6g} {high[level]}", f"{at + 100e-12:.6g} {high[value]}"]
             level = value
-    return "pwl(" + " ".join(points) + ")"
+    return _wrapped("pwl(", points) + ")"
+
+
+def _wrapped(first, words, width=8):
+    lines = [first + " ".join(words[:width])]
+    lines += ["+ " + " ".join(words[start:start + width]) for start in range(width, len(words), width)]
+    return "\n".join(lines)
+
+
+def full_row(inputs, move_at):
+    """The row's 256 columns on transistors, as the array top wires them."""
+    if len(inputs) != COLUMNS:
+        raise SpiceError(f"{len(inputs)} inputs for {COLUMNS} columns")
+    lines = []
+    for column, level in enumerate(inputs):
+        lines += _vin_source(f"c{column}", f"vin{column}", level, move_at)
+        lines.append(f"Ccmp{column} cmp{column} 0 10f")
+    ports = ([f"vin{column}" for column in range(COLUMNS)]
+             + [f"cmp{column}" for column in range(COLUMNS)])
+    lines.append(_wrapped("Xarray vdda 0 iref vref t5 t4 t3 t2 t1 t0 az ramp_rst ramp",
+                          ports + ["inuslope_array"]))
+    return lines
 
 
 def deck(code, inputs, others, root, stop=None, measured=None):
-    """Body of one double-sampled row: control in d_cosim, the reduced row, measures.
+    """Body of one double-sampled row: control in d_cosim, the row, measures.
 
-    A row with a stop time ends there and measures only the crossings of the `measured`
-    columns (every column by default).
+    Eight inputs make the reduced row, 256 the whole one, with the control for that many
+    columns. A row with a stop time ends there and measures only the crossings of the
+    `measured` columns (every column by default).
     """
-    edges = phase_edges()
+    columns = len(inputs)
+    whole = columns == COLUMNS
+    edges = phase_edges(columns)
     move_at = edges["mid"] + 5 * CYCLE
-    lines = [
-        "Vdda vdda 0 {vdd}",
-        "Vdda_line vdda_line 0 {vdd}",
-        "Vdda_col vdda_col 0 {vdd}",
+    lines = ["Vdda vdda 0 {vdd}"]
+    if not whole:
+        lines += ["Vdda_line vdda_line 0 {vdd}", "Vdda_col vdda_col 0 {vdd}"]
+    lines += [
         "Iref vdda iref 10u",
         "Rref_shunt vdda iref 1g",
         "Vref vref_src 0 1.2",
@@ -126,18 +151,25 @@ def deck(code, inputs, others, root, stop=None, measured=None):
     ]
     for bit, value in zip(range(5, -1, -1), reversed(_bits(code))):
         lines += [f"Vt{bit} t{bit}s 0 {{{value}*vdd}}", f"Rt{bit} t{bit}s t{bit} 1k"]
-    lines.append("Xhead vdda vdda_line 0 iref vref ramp_rst t5 t4 t3 t2 t1 t0 sum ramp ramp line0 "
-                 "nbc0 vrefc0 row_head")
-    lines += fixture(inputs, others, move_at)
+    if whole:
+        lines += full_row(inputs, move_at)
+    else:
+        lines.append("Xhead vdda vdda_line 0 iref vref ramp_rst t5 t4 t3 t2 t1 t0 sum ramp ramp "
+                     "line0 nbc0 vrefc0 row_head")
+        lines += fixture(inputs, others, move_at)
 
     lines += _pin("rst_n", "pwl(0 0 15n 0 15.1n {vddd})")
     lines += _pin("start", "pwl(0 0 41n 0 41.1n {vddd} 51n {vddd} 51.1n 0)")
     lines += _pin("settle", "0")
-    for bit in range(3):
-        lines += _pin(f"rd{bit}", _read_waveform(edges, bit))
+    select = (columns - 1).bit_length()
+    for bit in range(select):
+        lines += _pin(f"rd{bit}", _read_waveform(edges, bit, columns))
+    reads = " ".join(f"rd{bit}" for bit in reversed(range(select)))
+    digital_reads = " ".join(f"drd{bit}" for bit in reversed(range(select)))
 
-    cmp_nodes = " ".join(f"cmp{column}" for column in reversed(range(REAL_COLUMNS)))
-    digital_cmp = " ".join(f"dcmp{column}" for column in reversed(range(REAL_COLUMNS)))
+    cmp_nodes = " ".join(f"cmp{column}" for column in reversed(range(columns)))
+    digital_cmp = " ".join(f"dcmp{column}" for column in reversed(range(columns)))
+    library = "row256" if whole else "row"
     outputs = ["az", "ramp_rst", "hold", "done", "row_valid", "dout_under",
                "dout_over"] + [f"d{bit}" for bit in reversed(range(RESULT_BITS))]
     # The clock reaches only the control, a digital model, so it comes from a digital
@@ -148,13 +180,13 @@ def deck(code, inputs, others, root, stop=None, measured=None):
         "Aclock clock_rate dclk clock",
         ".model clock d_osc cntl_array=[0 2] freq_array=[100meg 100meg] duty_cycle=0.5 "
         "init_phase=0 rise_delay=100p fall_delay=100p",
-        f"Ain [rst_n start settle rd2 rd1 rd0 {cmp_nodes}]",
-        f"+ [drst_n dstart dsettle drd2 drd1 drd0 {digital_cmp}] pin_in",
+        _wrapped("Ain [", f"rst_n start settle {reads} {cmp_nodes}".split()) + "]",
+        _wrapped("+ [", f"drst_n dstart dsettle {digital_reads} {digital_cmp}".split()) + "] pin_in",
         ".model pin_in adc_bridge in_low={0.35*vddd} in_high={0.65*vddd} rise_delay=100p "
         "fall_delay=100p",
-        f"Actrl [dclk drst_n dstart dsettle drd2 drd1 drd0 {digital_cmp}]",
+        _wrapped("Actrl [", f"dclk drst_n dstart dsettle {digital_reads} {digital_cmp}".split()) + "]",
         "+ [" + " ".join("x" + name for name in outputs) + "] row",
-        f".model row d_cosim simulation=\"{root}/build/row\" delay=100p",
+        f".model row d_cosim simulation=\"{root}/build/{library}\" delay=100p",
         "Aout [" + " ".join("x" + name for name in outputs) + "]",
         "+ [" + " ".join(outputs) + "] pin_out",
         ".model pin_out dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p "
@@ -164,25 +196,28 @@ def deck(code, inputs, others, root, stop=None, measured=None):
 
     # the cosim library gives no outputs at the operating point, which leaves the columns'
     # switches half on; start from the reset state of a row instead
-    lines.append(".ic v(ramp)=1.2 v(sum)=1.2 " +
-                 " ".join(f"v(line{k})=1.2" for k in range(SECTIONS + 1)))
-    gates = [f"v(xcol{column}.xcore.{gate})=1.2" for column in range(REAL_COLUMNS)
+    prefix = "xarray." if whole else ""
+    lines.append(f".ic v(ramp)=1.2 v({prefix}sum)=1.2 " +
+                 " ".join(f"v({prefix}line{k})=1.2" for k in range(SECTIONS + 1)))
+    gates = [f"v({prefix}xcol{column}.xcore.{gate})=1.2" for column in range(columns)
              for gate in ("gv", "gr")]
-    gates += [f"v(xcopies{k}.{gate})=1.2" for k in range(1, SECTIONS + 1) for gate in ("gv", "gr")]
+    if not whole:
+        gates += [f"v(xcopies{k}.{gate})=1.2" for k in range(1, SECTIONS + 1)
+                  for gate in ("gv", "gr")]
     for start in range(0, len(gates), 8):
         lines.append(".ic " + " ".join(gates[start:start + 8]))
     lines += [
         ".csparam vhalf = {0.5*vddd}",
         ".csparam chalf = {0.5*vdd}",
         ".options method=gear reltol=1e-4 klu",
-        ".save " + " ".join(f"cmp{column}" for column in range(REAL_COLUMNS)) + " " +
-        " ".join(outputs) + " i(vdda) i(vdda_line) i(vdda_col)",
+        _wrapped(".save ", [f"cmp{column}" for column in range(columns)] + outputs
+                 + ["i(vdda)"] + ([] if whole else ["i(vdda_line)", "i(vdda_col)"])),
     ]
-    lines += _control(edges, stop, measured)
+    lines += _control(edges, stop, measured, columns)
     return "\n".join(lines)
 
 
-def _control(edges, stop=None, measured=None):
+def _control(edges, stop=None, measured=None, columns=REAL_COLUMNS):
     end = stop or edges["end"]
     lines = [".control", "* the xspice default of trtol = 1 triples the run time, and moves no crossing by",
              "* more than 0.002 cycles", "set xtrtol=7", f"tran 0.5n {end:.7g}", "",
@@ -199,7 +234,7 @@ def _control(edges, stop=None, measured=None):
              "if t_ramp_s > t_ramp_r",
              f"  let r_end = {edges['mid'] + 2 * CYCLE:.7g}",
              f"  let s_end = {end - 1e-12:.7g}"]
-    for column in range(REAL_COLUMNS) if measured is None else measured:
+    for column in range(columns) if measured is None else measured:
         for kind, start, stop_name in (("r", "t_ramp_r", "r_end"), ("s", "t_ramp_s", "s_end")):
             lines += [
                 "  let t_cross = -1",
@@ -214,7 +249,7 @@ def _control(edges, stop=None, measured=None):
     if stop:
         return lines + [".endc"]
     lines += ["", "* measure: readout"]
-    for column in range(REAL_COLUMNS):
+    for column in range(columns):
         at = edges["read"] + (column * READ_STEP_CYCLES + 1.5) * CYCLE
         lines += [f"let misses = 0", "let value = 0", "let weight = 1"]
         lines += [f"foreach bit {' '.join(f'd{bit}' for bit in range(RESULT_BITS))}",
@@ -237,7 +272,7 @@ def _control(edges, stop=None, measured=None):
                   f"  echo \"valid_{column} = $&row_valid_bit\"",
                   "end"]
     lines += ["", "* measure: supply current"]
-    for supply in ("vdda", "vdda_line", "vdda_col"):
+    for supply in ("vdda", "vdda_line", "vdda_col") if columns == REAL_COLUMNS else ("vdda",):
         lines += [f"let idd = -i({supply})", "let mean = -1",
                   f"meas tran mean avg idd from={edges['az']:.6g} to={edges['done']:.6g}",
                   "if mean > 0", "  let mean = mean * 1e6", f"  echo \"{supply}_ua = $&mean\"",
@@ -275,10 +310,10 @@ def crossings(figures, columns=range(REAL_COLUMNS)):
     return values
 
 
-def row_results(figures):
+def row_results(figures, columns=REAL_COLUMNS):
     """Per column: code (S - R read out), flags, and the crossing-time result."""
     results = []
-    for column, crossing in enumerate(crossings(figures)):
+    for column, crossing in enumerate(crossings(figures, range(columns))):
         names = [f"{kind}_{column}" for kind in ("dout", "under", "over", "valid")]
         missing = [name for name in names if name not in figures]
         if missing:
