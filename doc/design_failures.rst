@@ -261,3 +261,71 @@ from the 2.5 uA bias sink of the DAC reference. A quieter sink (a 16/16 device o
 series-parallel stack) moved the DAC current by -5.4% or +2.8%, which the trim range cannot
 take. The gains of attempts 1 and 2 are 11 to 15% and leave the row far from its limit, so the
 design keeps its smaller capacitors and current and the row stays unmet (stretch).
+
+Row of columns
+--------------
+
+The notes below come from the row's blocks and benches. Figures are from the schematic, with
+the ramp core extracted, at tt unless a corner is named.
+
+Class-A line driver
+~~~~~~~~~~~~~~~~~~~
+A first driver with a 250 uA class-A output, 265 Ohm to the line and an 8 pF Miller capacitor
+had 70 to 80 degrees of margin, but with 256 columns its start error was 2.05 LSB at 200 ns,
+its INL 0.70 LSB, and a row's level differed from the last by 2.15 LSB. The line settled with
+C_L times (1/gm + R_iso), about 83 ns. A push-pull output, whose NMOS is driven from a
+tenth-size replica of the PMOS and so adds twice the PMOS gm, with 100 Ohm to the line and a
+3.5 pF Miller capacitor, brings the start error to 0.10 LSB.
+
+Line driver ringing with one column
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With one column at ss_cold the line rang by about 0.4 LSB at 165 MHz at every ramp start,
+while the loop bench reported 98 degrees. The 1.2 kOhm nulling resistor made a pole with the
+drive node that left the loop 1.7 dB of gain at -180 degrees. About 500 Ohm leaves 16.5 dB of
+gain margin, and the loop bench now also rejects any loop gain above 0 dB beyond twice the
+crossover.
+
+Column bias as a diode
+~~~~~~~~~~~~~~~~~~~~~~
+Twelve diode-connected units on the columns' tail line met the start-up and the current
+match, but a bright row's inputs falling in hold pulled the tails down and the line with them
+by 7.1 mV (9.3 mV at ss_cold), and it took 2.2 to 2.4 us to recover. A dark column in a bright
+row then crossed 0.57 LSB early. The column bias is now a follower, held by four sense units
+in a loop, which recovers about twenty times faster (0.12 LSB). Its first mirror read 2.7%
+low at ss_cold, because the PMOS diode sat at 1.2 V of source-drain voltage against 0.2 V on
+the sense side. Level shifters on the diode side bring it to 1.1%.
+
+VREF loaded by the columns
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 256 columns' auto-zero switches and pedestal drivers on the VREF pin, VREF dipped 18 mV
+at the start of auto-zero and was still 5.5 mV low at its end, so the ramp started about 7 LSB
+above the level the columns stored. The columns now take their reference from a buffer of
+VREF on a line of their own (column reference), and VREF moves by under 10 uV. Its first
+version, with a short PMOS mirror on the pass gate, ended auto-zero 1.8 mV off, and a mirror
+whose halves sat at different drain voltages gave 10 mV of offset at ff_hot. A 0.5 um mirror
+with a replica-set gate level and 2 um pass fingers brings these to 0.2 mV and 6.2 mV.
+
+Columns' release kicking the line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+256 columns releasing auto-zero knock the line down by about 25 mV, and a 4-cycle hold left
+the reset ramp starting on a recovering line while the signal ramp did not. A 20.5 LSB input
+read 20.345 LSB, and in mismatch samples the line's INL near the ramp's start reached 1.1 LSB.
+The hold before the reset ramp is now 32 cycles, and the input reads 20.491 LSB.
+
+Row bench with an analog clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the control's clock from an analog pulse source, as in the single column's decks, a
+double-sampled row of the reduced row took about 5 minutes on an idle core, and the array
+bench at one corner with its samples ran 14.6 minutes on 8 cores. Each clock edge is a
+breakpoint for the solver, and ngspice also lowers trtol to 1 when XSPICE devices are present.
+The clock now comes from a digital oscillator, since it reaches only the control, and the row
+decks set xtrtol back to 7. A row takes about 100 s, and the crossing times moved by 0.003 ns.
+
+Row ramp bench artefacts
+~~~~~~~~~~~~~~~~~~~~~~~~
+The first row ramp bench read a lag of 7.7 LSB along the line and a recovery error of 42 LSB.
+The lag was taken from each tap's start time, which also holds the difference of the taps'
+reset levels, and it is now taken where the two best-fit lines pass one level (0.54 LSB). The
+recovery compared the line inside the next auto-zero with its level outside it, and the
+columns' inputs stayed 0.85 V low through the next auto-zero. It now compares the line where
+each row's reset ramp starts, with the inputs back at the reset level between rows.

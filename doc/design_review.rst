@@ -159,3 +159,103 @@ runs listed in the README, on the extracted ramp core.
        the lead (120 ns) to fall.
      - logic bench case with cmp high from auto-zero until 45 ns into the ramp; row
        zero_code at every corner.
+
+Row of columns
+--------------
+
+The plan's column array was reviewed the same way, and R17 to R21 came from that review. U1 to
+U3 were found by simulating the reduced row, and P1 and P2 are repairs of checks that the
+single column already had. Figures are from the array runs named in the README, with the ramp
+core extracted and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R17
+     - With 161 pF of row on RAMP the ramp op-amp has 17 degrees of phase margin (tt), and
+       within 100 uA an output stage reaches a 100 ns time constant, so a zero input's
+       crossing still sees 2 LSB of the ramp's start.
+     - serious
+     - A line driver takes over the core's integrator loop from the summing node, with
+       both inputs at VREF. Its push-pull output gives 8 to 11 mS at about 190 uA a side,
+       and 100 Ohm between its output and the line holds the output pole's lag for any
+       load. A follower was not possible, since no input pair stays in saturation from
+       0.4 to 1.2 V at 1.7 V. The core's own op-amp output is tied to VDDA.
+     - rows line_pm (five states with 1 and 256 columns), row_inl_first, row_inl_last,
+       row_lag, row_reset_recovery and driver_current at every corner.
+   * - R18
+     - 256 tails on the nb of the DAC reference and the op-amp take 22 us to start, and a
+       bright row kicks nb by about 0.3 mV, moving the slope by 0.6%.
+     - serious
+     - A column bias block gives the tails a line of their own, held by a follower loop
+       with 18 pF of decoupling. nb only reaches the gates of its reference sinks.
+     - rows row_kick (nb moves 12 uV with a bright row), row_startup, column_bias_pm and
+       row_flat_bright; the planted fault columns_on_core_nb.
+   * - R19
+     - A fixed pedestal overflows a 64-count reset conversion at gain 4.
+     - serious
+     - Not built yet: the gain modes come with the noise work.
+     - a pending item (gain_modes).
+   * - R20
+     - Double sampling pays the decision noise twice, and the ramp's part is common to the
+       row.
+     - serious
+     - Not built yet: the double-sampled noise estimate comes with the noise work.
+     - a pending item (row_noise).
+   * - R21
+     - A whole row of 9,700 devices takes about an hour a corner.
+     - serious
+     - CI simulates a reduced row: the real head and line, eight transistor columns at the
+       far end and the other 248 as scaled copies, one a section. The control's clock comes
+       from a digital oscillator, which cut a row from about 5 minutes to about 100 s. The
+       whole row runs at tt as make row-full.
+     - the array bench's run times, and the recorded whole-row run in the README.
+   * - U1
+     - With 256 columns on the VREF pin (1 kOhm), VREF dips 18 mV as auto-zero begins and
+       is still 5.5 mV low when it ends, so the ramp starts about 7 LSB above the level
+       the columns stored (tt).
+     - serious
+     - A column reference block buffers VREF onto a line of the columns' own, with 100 pF
+       of decoupling. VREF now moves by under 10 uV.
+     - rows column_ref_pm and row_startup; the row rows at every corner.
+   * - U2
+     - 256 columns releasing auto-zero knock the line down by about 25 mV, 40 ns before the
+       reset ramp starts. The reset conversion starts on a recovering line and the signal
+       conversion does not, so a 20.5 LSB input read 20.345 LSB from crossing times (tt),
+       and in mismatch samples the ramp's INL near its start reached 1.1 LSB.
+     - serious
+     - The hold between auto-zero and the reset ramp is 32 cycles (ReleaseCycles). The same
+       input reads 20.491 LSB.
+     - row logic bench (phase lengths); rows row_convert_tt, row_convert_all and
+       row_inl_first.
+   * - U3
+     - A capacitively coupled line buffer, reset once a row, would store the line's level
+       while it still returns from the previous row's full ramp.
+     - serious
+     - Not built: the driver takes over the integrator loop instead (R17), so the row
+       control has no line reset.
+     - row_reset_recovery at every corner.
+   * - P1
+     - The convert and logic decks read a flag as ``let flag = level > vhalf``, which
+       ngspice takes as ``let flag = level`` with its output sent to a file named vhalf, so
+       the flags printed the pin's voltage.
+     - minor
+     - Flags compare with gt.
+     - tests/test_deck_measure.py (flags of exactly 0 or 1 at pin levels of 1.3 V and
+       0.5 V, no stray file, a missing pin fails).
+   * - P2
+     - The README's routed-logic slacks differed from a clean clone's. They were those of
+       the control before its UNDER change, so they were stale rather than varying. The
+       closest path at the fast corner was the reset synchroniser's removal check on the
+       count flops, 0.11 ns.
+     - minor
+     - The flow repairs hold and removal to 0.2 ns, which gives 0.24 ns there. The slacks
+       repeat from run to run: three runs at the old 0.1 ns target (two on four threads, one
+       on one) gave equal figures, and so did two runs at 0.2 ns.
+     - the flow bench's rows at every CI run.
