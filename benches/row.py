@@ -124,7 +124,7 @@ def full_row(inputs, move_at):
         lines.append(f"Ccmp{column} cmp{column} 0 10f")
     ports = ([f"vin{column}" for column in range(COLUMNS)]
              + [f"cmp{column}" for column in range(COLUMNS)])
-    lines.append(_wrapped("Xarray vdda 0 iref vref t5 t4 t3 t2 t1 t0 az ramp_rst ramp",
+    lines.append(_wrapped("Xarray vdda 0 iref vref t5 t4 t3 t2 t1 t0 az ramp_rst ramp ",
                           ports + ["inuslope_array"]))
     return lines
 

@@ -192,3 +192,14 @@ def test_lag_of_a_delayed_copy():
     first = {"t_start": 10e-9, "vref": 1.2, "slope": 78125.0}
     last = {"t_start": 30e-9, "vref": 1.2, "slope": 78125.0}
     assert row.lag_lsb(first, last) == pytest.approx(2.0)
+
+
+def test_whole_row_instance():
+    body = row.deck(29, [20.5 * row.LSB_V] * row.COLUMNS, 0.0, "/project")
+    instance = body[body.index("Xarray"):].split("inuslope_array")[0]
+    words = instance.replace("\n+", " ").split()
+    assert words[:13] == ["Xarray", "vdda", "0", "iref", "vref", "t5", "t4", "t3", "t2", "t1",
+                          "t0", "az", "ramp_rst"]
+    assert words[13:16] == ["ramp", "vin0", "vin1"] and words[-1] == "cmp255"
+    assert len(words) == 14 + 2 * row.COLUMNS
+    assert '"/project/build/row256"' in body
