@@ -12,8 +12,13 @@ all: logic-cosim logic-model row-cosim
 unit: all row-lint
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed in turn
 signoff: all layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit signoff
