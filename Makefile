@@ -56,7 +56,7 @@ crossings:
 	done; $(PYTHON) doc/crossings.py build/crossings doc/crossings.rst || status=1; exit $$status
 
 # the whole row of 256 transistor columns at tt, dark and bright, outside ci; about an hour
-row-full: all layout row-cosim-full
+row-full: all layout
 	mkdir -p build/row_full
 	git describe --always --dirty --abbrev=12 > build/row_full/commit.txt
 	signoff sim signoff/row_full.toml row_full --corner tt --samples 0 2>&1 | tee build/row_full/run.txt

@@ -68,17 +68,21 @@ def main():
                                         [LONE])
     results = run_parallel(corner, decks, len(decks))
 
-    dark = row.row_results(results["dark"][0], columns)
-    bright = row.row_results(results["bright"][0], columns)
+    # the whole row reads its last eight columns out, and every column from crossing times
+    read = range(columns - row.REAL_COLUMNS, columns)
+    dark = row.row_results(results["dark"][0], read)
+    bright = row.row_results(results["bright"][0], read)
+    spreads = {name: row.spread(row.crossings(results[name][0], range(columns)))
+               for name in ("dark", "bright")}
     print(f"trim_code = {code}")
     print(f"trim_at_end = {int(trimmed.result.at_end)}")
     for name, results_row in (("dark", dark), ("bright", bright)):
-        for column, result in enumerate(results_row):
+        for column, result in zip(read, results_row):
             print(f"{name}_code_{column} = {result['code']}")
             print(f"{name}_crossing_{column} = {result['crossing']:.4f}")
-    print(f"fpn_dark_lsb = {row.spread(r['crossing'] for r in dark):.4f}")
-    print(f"fpn_bright_lsb = {row.spread(r['crossing'] for r in bright):.4f}")
-    print(f"dark_err_codes = {row.worst_error(dark, [DARK_LSB] * columns):.3f}")
+    print(f"fpn_dark_lsb = {spreads['dark']:.4f}")
+    print(f"fpn_bright_lsb = {spreads['bright']:.4f}")
+    print(f"dark_err_codes = {row.worst_error(dark, [DARK_LSB] * len(dark)):.3f}")
     print(f"gap_codes = {max(row.worst_gap(dark), row.worst_gap(bright)):.3f}")
     print(f"flagged_columns = {sum(r['under'] + r['over'] for r in dark + bright)}")
     if not nominal:
@@ -92,7 +96,7 @@ def main():
     last = checked.ramp
     first = first_tap(check_folder)
     gain = characterise.NOMINAL_SLOPE_VUS / last["slope_vus"]
-    print(f"bright_err_codes = {row.worst_error(bright, [BRIGHT_LSB * gain] * columns):.3f}")
+    print(f"bright_err_codes = {row.worst_error(bright, [BRIGHT_LSB * gain] * len(bright)):.3f}")
     print(f"slope_err_pct = {characterise.error_pct(last['slope_vus']):.4f}")
     print(f"slope_untrimmed_err_pct = {characterise.error_pct(trimmed.nominal['slope_vus']):.4f}")
     print(f"inl_last_lsb = {last['inl_lsb']:.4f}")

@@ -36,9 +36,8 @@ READ_LEAD_CYCLES = 4
 READ_STEP_CYCLES = 2
 
 
-def phase_edges(columns=REAL_COLUMNS):
-    """Times of the row's phase boundaries, each on a rising clock edge, for a readout of
-    `columns` columns."""
+def phase_edges():
+    """Times of the row's phase boundaries, each on a rising clock edge."""
     edges = {}
     index = START_EDGE_INDEX
     for name, cycles in (("az", 0), ("hold_r", AUTO_ZERO_CYCLES),
@@ -46,7 +45,7 @@ def phase_edges(columns=REAL_COLUMNS):
                          ("hold_s", MID_RESET_CYCLES), ("ramp_s", HOLD_CYCLES),
                          ("done", LEAD_CYCLES + SIGNAL_COUNTS),
                          ("read", READ_LEAD_CYCLES),
-                         ("end", columns * READ_STEP_CYCLES + 2)):
+                         ("end", REAL_COLUMNS * READ_STEP_CYCLES + 2)):
         index += cycles
         edges[name] = FIRST_EDGE + index * CYCLE
     return edges
@@ -94,12 +93,12 @@ def _pin(name, waveform):
             f"C{name} {name} 0 10f"]
 
 
-def _read_waveform(edges, bit, columns):
+def _read_waveform(edges, bit):
     """rd_col bit `bit` stepping through the columns after done, one step every two cycles."""
     high = {0: "0", 1: "{vddd}"}
     points = ["0 0"]
     level = 0
-    for column in range(columns):
+    for column in range(REAL_COLUMNS):
         value = (column >> bit) & 1
         if value != level:
             at = edges["read"] + column * READ_STEP_CYCLES * CYCLE + 2e-9
@@ -132,13 +131,16 @@ def full_row(inputs, move_at):
 def deck(code, inputs, others, root, stop=None, measured=None):
     """Body of one double-sampled row: control in d_cosim, the row, measures.
 
-    Eight inputs make the reduced row, 256 the whole one, with the control for that many
-    columns. A row with a stop time ends there and measures only the crossings of the
-    `measured` columns (every column by default).
+    Eight inputs make the reduced row and 256 the whole one. The control always takes the
+    last eight columns, since ngspice's d_cosim fails with the 268 inputs of a whole row's, so
+    the whole row reads its other columns from their crossing times only. A row with a stop
+    time ends there and measures only the crossings of the `measured` columns (every column
+    by default).
     """
     columns = len(inputs)
     whole = columns == COLUMNS
-    edges = phase_edges(columns)
+    edges = phase_edges()
+    read = range(columns - REAL_COLUMNS, columns)
     move_at = edges["mid"] + 5 * CYCLE
     lines = ["Vdda vdda 0 {vdd}"]
     if not whole:
@@ -161,15 +163,14 @@ def deck(code, inputs, others, root, stop=None, measured=None):
     lines += _pin("rst_n", "pwl(0 0 15n 0 15.1n {vddd})")
     lines += _pin("start", "pwl(0 0 41n 0 41.1n {vddd} 51n {vddd} 51.1n 0)")
     lines += _pin("settle", "0")
-    select = (columns - 1).bit_length()
+    select = (REAL_COLUMNS - 1).bit_length()
     for bit in range(select):
-        lines += _pin(f"rd{bit}", _read_waveform(edges, bit, columns))
+        lines += _pin(f"rd{bit}", _read_waveform(edges, bit))
     reads = " ".join(f"rd{bit}" for bit in reversed(range(select)))
     digital_reads = " ".join(f"drd{bit}" for bit in reversed(range(select)))
 
-    cmp_nodes = " ".join(f"cmp{column}" for column in reversed(range(columns)))
-    digital_cmp = " ".join(f"dcmp{column}" for column in reversed(range(columns)))
-    library = "row256" if whole else "row"
+    cmp_nodes = " ".join(f"cmp{column}" for column in reversed(read))
+    digital_cmp = " ".join(f"dcmp{column}" for column in reversed(read))
     outputs = ["az", "ramp_rst", "hold", "done", "row_valid", "dout_under",
                "dout_over"] + [f"d{bit}" for bit in reversed(range(RESULT_BITS))]
     # The clock reaches only the control, a digital model, so it comes from a digital
@@ -186,7 +187,7 @@ def deck(code, inputs, others, root, stop=None, measured=None):
         "fall_delay=100p",
         _wrapped("Actrl [", f"dclk drst_n dstart dsettle {digital_reads} {digital_cmp}".split()) + "]",
         "+ [" + " ".join("x" + name for name in outputs) + "] row",
-        f".model row d_cosim simulation=\"{root}/build/{library}\" delay=100p",
+        f".model row d_cosim simulation=\"{root}/build/row\" delay=100p",
         "Aout [" + " ".join("x" + name for name in outputs) + "]",
         "+ [" + " ".join(outputs) + "] pin_out",
         ".model pin_out dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p "
@@ -213,11 +214,12 @@ def deck(code, inputs, others, root, stop=None, measured=None):
         _wrapped(".save ", [f"cmp{column}" for column in range(columns)] + outputs
                  + ["i(vdda)"] + ([] if whole else ["i(vdda_line)", "i(vdda_col)"])),
     ]
-    lines += _control(edges, stop, measured, columns)
+    lines += _control(edges, stop, measured, columns, read)
     return "\n".join(lines)
 
 
-def _control(edges, stop=None, measured=None, columns=REAL_COLUMNS):
+def _control(edges, stop=None, measured=None, columns=REAL_COLUMNS,
+             read=range(REAL_COLUMNS)):
     end = stop or edges["end"]
     lines = [".control", "* the xspice default of trtol = 1 triples the run time, and moves no crossing by",
              "* more than 0.002 cycles", "set xtrtol=7", f"tran 0.5n {end:.7g}", "",
@@ -249,8 +251,8 @@ def _control(edges, stop=None, measured=None, columns=REAL_COLUMNS):
     if stop:
         return lines + [".endc"]
     lines += ["", "* measure: readout"]
-    for column in range(columns):
-        at = edges["read"] + (column * READ_STEP_CYCLES + 1.5) * CYCLE
+    for step, column in enumerate(read):
+        at = edges["read"] + (step * READ_STEP_CYCLES + 1.5) * CYCLE
         lines += [f"let misses = 0", "let value = 0", "let weight = 1"]
         lines += [f"foreach bit {' '.join(f'd{bit}' for bit in range(RESULT_BITS))}",
                   "  let level = -1",
@@ -310,10 +312,10 @@ def crossings(figures, columns=range(REAL_COLUMNS)):
     return values
 
 
-def row_results(figures, columns=REAL_COLUMNS):
-    """Per column: code (S - R read out), flags, and the crossing-time result."""
+def row_results(figures, read=range(REAL_COLUMNS)):
+    """Per column read out: code (S - R), flags, and the crossing-time result."""
     results = []
-    for column, crossing in enumerate(crossings(figures, range(columns))):
+    for column, crossing in zip(read, crossings(figures, read)):
         names = [f"{kind}_{column}" for kind in ("dout", "under", "over", "valid")]
         missing = [name for name in names if name not in figures]
         if missing:

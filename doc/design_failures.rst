@@ -329,3 +329,11 @@ reset levels, and it is now taken where the two best-fit lines pass one level (0
 recovery compared the line inside the next auto-zero with its level outside it, and the
 columns' inputs stayed 0.85 V low through the next auto-zero. It now compares the line where
 each row's reset ramp starts, with the inputs back at the reset level between rows.
+
+Whole row through d_cosim
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The whole row's control, with 256 comparator inputs and 12 more, crashed ngspice at its start,
+with the Verilator library and with Icarus alike. Models of up to 204 inputs ran and one of 252
+crashed. The whole-row run therefore keeps the eight-column control on the last eight columns
+and reads the other 248 columns from their crossing times, which is where the fixed-pattern
+noise is taken in any case.

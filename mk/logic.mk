@@ -3,18 +3,14 @@ COSIM_RTL := rtl/ctrl_cosim.sv $(LOGIC_RTL)
 MODEL_SRC := model/inuslope_model.sv $(LOGIC_RTL)
 ROW_RTL := rtl/inuslope_row.sv
 ROW_COSIM_RTL := rtl/row_cosim.sv $(ROW_RTL)
-ROW_FULL_RTL := rtl/row_cosim_full.sv $(ROW_RTL)
 
-.PHONY: logic-cosim logic-model logic-test row-cosim row-cosim-full row-lint
+.PHONY: logic-cosim logic-model logic-test row-cosim row-lint
 
 logic-cosim: build/ctrl.so
 
 logic-model: build/model/inuslope_model.vvp
 
 row-cosim: build/row.so
-
-# the whole row of 256 columns, for the run outside CI
-row-cosim-full: build/row256.so
 
 # vlnggen names its library after the first argument ending in ".v", so
 # .sv sources give a library called ".so". Build in a folder of its own and
@@ -35,17 +31,6 @@ build/row.so: $(ROW_COSIM_RTL)
 	test -f build/row_vl/.so || { cat build/row_vl/vlnggen.log; false; }
 	mv build/row_vl/.so $@
 
-# the deck fills ctl and then cmp15 down to cmp0, so the port order is checked
-build/row256.so: $(ROW_FULL_RTL)
-	rm -rf $@ build/row256_vl
-	mkdir -p build/row256_vl
-	cd build/row256_vl && ngspice vlnggen -- --top-module row_cosim_full \
-	    $(addprefix $(CURDIR)/,$(ROW_FULL_RTL)) > vlnggen.log 2>&1
-	test -f build/row256_vl/.so || { cat build/row256_vl/vlnggen.log; false; }
-	grep -o 'VL_DATA([0-9]*,[a-z0-9]*' build/row256_vl/_obj_dir/inputs.h | cut -d, -f2 | tr '\n' ' ' \
-	    | grep -qx 'ctl cmp15 cmp14 cmp13 cmp12 cmp11 cmp10 cmp9 cmp8 cmp7 cmp6 cmp5 cmp4 cmp3 cmp2 cmp1 cmp0 '
-	mv build/row256_vl/.so $@
-
 build/model/inuslope_model.vvp: $(MODEL_SRC)
 	mkdir -p build/model
 	iverilog -g2012 -Wall -s inuslope_model_run -o $@ $(MODEL_SRC)
@@ -63,4 +48,3 @@ row-lint: $(ROW_COSIM_RTL)
 	    grep -q "Build succeeded: 0 errors, 0 warnings" build/row_lint/yosys_$$columns.log || exit 1; \
 	done
 	verilator --lint-only -Wall --top-module row_cosim $(ROW_COSIM_RTL)
-	verilator --lint-only -Wall --top-module row_cosim_full $(ROW_FULL_RTL)

@@ -202,4 +202,8 @@ def test_whole_row_instance():
                           "t0", "az", "ramp_rst"]
     assert words[13:16] == ["ramp", "vin0", "vin1"] and words[-1] == "cmp255"
     assert len(words) == 14 + 2 * row.COLUMNS
-    assert '"/project/build/row256"' in body
+    assert '"/project/build/row"' in body
+    control = body[body.index("Actrl"):body.index("row\n")]
+    assert "dcmp255" in control and "dcmp248" in control and "dcmp247" not in control
+    assert "cross_r_0_ns" in body and "cross_s_255_ns" in body
+    assert "dout_248" in body and "dout_0 " not in body
