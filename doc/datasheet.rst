@@ -502,9 +502,237 @@ KLayout deck and in Magic, LVS matched (209 devices, 16 ports), 13.9 pF of extra
 capacitance, the op-amp phase margin above on the extracted core, and the planted layout fault
 caught by LVS. Drawn by doc/layout_plot.py from the GDS.
 
+Row of columns
+--------------
+
+One ramp serves a row of up to 256 columns at a 20 um pitch (a 5.12 mm row). Each column is
+the comparator above with its own up/down counter, and each result is the signed difference
+of two conversions after one auto-zero: a short reset conversion and the signal conversion.
+The row's analog top is cells/inuslope_array.sp, typed out by cells/gen_inuslope_array.py,
+and its control is rtl/inuslope_row.sv. The row shares the single column's bias and drawn ramp
+core, and adds three blocks in its head.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - Supply current (tt)
+   * - line driver (ramp_driver)
+     - a folded-cascode op-amp with a push-pull output that takes over the core's integrator
+       loop from its summing node, with both inputs at VREF; it drives C_int's bottom plate,
+       and the line through 100 Ohm
+     - 302 uA
+   * - column bias (column_bias)
+     - the columns' tail line, held by a follower loop with 18 pF of decoupling
+     - 35 uA
+   * - column reference (column_ref)
+     - a buffer of VREF for the columns' auto-zero switches and pedestal drivers, with
+       100 pF of decoupling
+     - 33 uA
+   * - column (comparator)
+     - one a column, tails on the column bias line, reference on the column reference line
+     - 13.8 uA
+   * - ramp line
+     - met4, 3 um wide, about 80 Ohm end to end, simulated as eight sections of 32 columns
+     -
+
+No input pair stays in saturation from 0.4 V to 1.2 V at 1.7 V, so the driver cannot follow
+RAMP as a buffer. It closes the integrator loop instead, and the slope stays the DAC current
+over C_int. The core's own op-amp then drives nothing, and its output is tied to VDDA. The
+columns' tails and reference have lines of their own because 256 columns on the core's nb or
+on the VREF pin would move the slope and the ramp's reset level (design review R18 and U1).
+
+Row operation
+~~~~~~~~~~~~~
+
+A row runs through the phases below. Counts are cycles of CLK. HOLD is high through the middle
+reset and the signal hold, the window in which every column input moves to its pixel's signal
+level, and SETTLE extends the signal hold as it extends hold in the single column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - az
+     - ramp reset
+     - Columns
+   * - auto-zero
+     - 64
+     - high
+     - closed
+     - counters cleared; inputs at their reset level
+   * - release hold
+     - 32
+     - low
+     - closed
+     - the line settles from the columns' release
+   * - reset ramp
+     - 8 + 64
+     - low
+     - open
+     - each column counts down until its synchronised comparator is high
+   * - middle reset
+     - 32
+     - low
+     - closed
+     - inputs move to their signal level
+   * - signal hold
+     - 4, longer with SETTLE
+     - low
+     - closed
+     -
+   * - signal ramp
+     - 8 + 1024
+     - low
+     - open
+     - each column counts up until its synchronised comparator is high
+   * - done
+     - 1
+     - low
+     - closed
+     - every result is copied into its readout register
+
+Each conversion keeps the single column's code rule, so a column's result is code_S - code_R,
+from -63 to 1023. The pedestal, the comparator's offset and delay and the line's lag are the
+same in both conversions and drop out, so a zero input reads 0 and an input above the reset
+level reads negative. UNDER marks a comparator high at the end of either lead, and OVER a
+column that has not latched by the last count of either conversion. The results are held in
+readout registers from DONE until the next DONE, so a row is read while the next converts:
+RD_COL[7:0] selects a column, and DOUT[10:0] (two's complement) with DOUT_UNDER and DOUT_OVER
+follows one rising CLK edge later. ROW_VALID is high once a row has finished. With START held
+high, rows repeat every 1,238 cycles.
+
+Row characteristics
+~~~~~~~~~~~~~~~~~~~
+
+CI simulates a reduced row: the head, the eight line sections, eight transistor columns at the
+far end, and the other 248 columns as scaled copies of the column, one a section, with the
+control in d_cosim. Each result is taken from the columns' crossing times as well as from
+DOUT, and the fixed-pattern noise is the standard deviation of the crossing-time results across
+the eight columns. The figures come from the CI run of commit e750ec0 (SIGNOFF PASS for
+``signoff/inuslope_array.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Result of a 20.5 LSB input, every column (codes from ideal)
+     - 1 at tt, 2 elsewhere
+     - 0.5
+     - 0.5
+     - 0.5
+   * - Largest gap between a code and its crossing-time result (codes)
+     - at most 1
+     - 0.49
+     - 0.74
+     - 0.49
+   * - Column fixed-pattern noise at 20.5 LSB, 4 samples (LSB)
+     - at most 0.2
+     - 0.004 to 0.007
+     - 0.004 to 0.007
+     - not run
+   * - Column fixed-pattern noise at 900 LSB, 4 samples (LSB)
+     - at most 0.4
+     - 0.15 to 0.31
+     - 0.15 to 0.30
+     - not run
+   * - Crosstalk, a column 1 to 3 LSB above a flat scene (LSB)
+     - at most 0.5
+     - 0.045
+     - 0.056
+     - 0.024
+   * - Bright row against one bright column (LSB)
+     - at most 0.5
+     - 0.106
+     - 0.127
+     - 0.041
+   * - Slope with the procedure's code, last column (%)
+     - within 0.75
+     - -0.15
+     - -0.04
+     - 0.10
+   * - Trim code chosen from the last column's ramp
+     - 3 to 60
+     - 29
+     - 57
+     - 5
+   * - Ramp INL from 200 ns into the ramp, first and last column (LSB)
+     - at most 0.5
+     - 0.11, 0.14
+     - 0.13, 0.17
+     - 0.09, 0.11
+   * - Lag of the last column behind the first (LSB)
+     - at most 2
+     - 0.54
+     - 0.61
+     - 0.48
+   * - Recovery after a full ramp, where the next reset ramp starts (LSB)
+     - at most 0.1
+     - 0.015
+     - 0.026
+     - 0.010
+   * - Line driver phase margin, worst of 10 cases (deg)
+     - at least 60
+     - 69.0
+     - 73.3
+     - 64.5
+   * - Column bias and column reference phase margins (deg)
+     - at least 60
+     - 63.4, 71.1
+     - 63.7, 68.0
+     - 71.8, 75.3
+   * - Start-up of ramp, line, column bias and reference to 1 mV (us)
+     - at most 20
+     - 6.64
+     - 7.65
+     - 5.53
+   * - Move of nb under a bright row (uV)
+     - at most 20
+     - 12.0
+     - 10.9
+     - 12.4
+   * - Line driver supply current (uA)
+     - at most 400
+     - 302
+     - 307
+     - 299
+   * - Supply current a column (uA)
+     - at most 15
+     - 13.8
+     - 13.1
+     - 14.5
+   * - Supply current of the head without the driver, and of the row (uA)
+     - reported
+     - 123, 3,959
+     - 123, 3,782
+     - 124, 4,137
+
+A column 1, 2 or 3 LSB above a flat scene, whose other columns decide just before it, crosses
+0.024 to 0.056 LSB from where it crosses alone. A bright column in a row of bright columns reads
+0.041 to 0.127 LSB from the same column bright alone in a dark row, so the columns' tail kicks stay
+on their own line.
+
+The whole row of 256 transistor columns runs as ``make row-full``: the control on the last
+eight columns and every column's crossing times, since ngspice's d_cosim fails with a whole
+row's 268 inputs. Its operating point does not converge directly, and dynamic gmin stepping on
+its 10,000 devices had not finished after 7 minutes, so the whole row has not been run to its
+end, and no figure here comes from it.
+
 Limitations
 -----------
 
 The input noise estimate misses its stretch limit of 250 uV at every corner. The bias network
 and the comparator are not drawn, so their figures are from schematics with estimated wire
 loads.
+
+In the row, the line driver, the column bias and the column reference are also schematics.
+The core's own op-amp draws its 40 uA and drives nothing. CI simulates the reduced row, in
+which the 248 columns nearer the driver are scaled copies sharing one mismatch draw, so their
+spread is not in the fixed-pattern noise. The row's double-sampled noise and the gain modes are
+not built yet.

@@ -57,3 +57,60 @@ Magic's extracted netlist took 322 s for one ramp at tt against 37 s now.
 The CI run of .ci/run in a fresh clone of commit ae8d715, with the build, the layout and its
 extraction, the unit tests and both sign-off runs, took 658 s against the aim of 30 minutes
 (881 s on commit a4e0950).
+
+Row of columns
+--------------
+
+Wall times of the benches of ``signoff run signoff/inuslope_array.toml`` in the CI run of
+commit e750ec0, which ran it beside the other two configurations on 8 cores while a whole-row
+simulation also shared the machine, so every figure reads long. The array bench runs the
+model's characterisation from the line's ramp, then its double-sampled rows in parallel: a dark
+row and a bright row, and at the nominal draw also the ramp at the chosen code and one bright
+column in a dark row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - array, nominal
+     - 557 s
+     - 535 s
+     - 506 s
+   * - array, each of 4 mismatch samples (longest)
+     - 924 s
+     - 930 s
+     -
+   * - crosstalk (four rows to the last column's crossing)
+     - 179 s
+     - 202 s
+     - 186 s
+   * - line (loop gain, ten cases)
+     - 141 s
+     - 162 s
+     - 130 s
+   * - row_startup
+     - 142 s
+     - 175 s
+     - 151 s
+   * - row_kick
+     - 28 s
+     - 29 s
+     - 30 s
+   * - bias_loops
+     - 6 s
+     - 6 s
+     - 5 s
+   * - row_logic (no corners, at 8 and 256 columns)
+     - 54 s
+     -
+     -
+
+Alone on the 8 cores, ``signoff sim signoff/inuslope_array.toml array --corner tt --samples 0``
+took 250 s and 259 s (commits before e750ec0 with the same benches), against the budget of 8
+minutes for the array bench at one corner. A double-sampled row of the reduced row takes about
+100 s of one core with the control's clock from a digital oscillator, and took about 5 minutes
+with an analog clock source. The whole CI run, with the three configurations side by side, took
+1,749 s against the aim of 30 minutes.

@@ -8,6 +8,11 @@ scale. One auto-zeroed comparator compares the ramp with the column input, and S
 control latches the count at which it trips. A real-number model of the converter runs the trim
 procedure in CI, and its code is applied to the transistors.
 
+The same ramp also serves a row of up to 256 columns. Each column's result is the difference of
+a short reset conversion and the signal conversion after one auto-zero (double sampling). A
+line driver takes over the integrator loop to drive the row's ramp line, and the columns take
+their tail bias and their auto-zero reference from lines of their own.
+
 ```
  IREF 10 uA --> [bias] --isnk--> [trim_dac] --+------------------+
                   | nb, iref       TRIM[5:0]  | sum (1.2 V)      |
@@ -26,17 +31,33 @@ procedure in CI, and its code is applied to the transistors.
 The ramp core (`cells/ramp_core.sp`) holds the op-amp, the trim DAC, C_int and the reset
 switch. The analog top is `cells/inuslope.sp`. The datasheet is `doc/datasheet.rst`.
 
+```
+ IREF, VREF, TRIM --> [bias] [ramp_core] --sum--> [ramp_driver] --100 Ohm--> ramp line, 5.12 mm
+                        |       ^  C_int's bottom plate  |                    8 sections
+                        |       +------------------------+                       |
+                        +--> [column_bias] --nbc-------------------------+       |
+                        +--> [column_ref]  --vrefc-----------------------+       |
+                                                                         v       v
+ VIN[0..255] -----------------------------------------------> [comparator] x 256 columns
+                                                                  | cmp[0..255]
+ CLK RST_N START SETTLE RD_COL[7:0] --> [inuslope_row (SystemVerilog)] --> DOUT[10:0], flags
+```
+
+The row's analog top is `cells/inuslope_array.sp`, typed out by `cells/gen_inuslope_array.py`,
+and its control is `rtl/inuslope_row.sv`. The datasheet's section Row of columns describes it.
+
 ## Results
 
 The ramp core (op-amp, trim DAC, C_int and reset switch) is drawn by `layout/ramp_core.tcl` and
 simulated extracted: Magic's capacitance-only extraction with the DAC's parallel fingers merged
 (`make layout`). The bias and the comparator are simulated from their schematics. Every figure
-below comes from one whole `signoff run signoff/inuslope.toml` on commit ea93da1, 2026-12-25,
-which ended SIGNOFF PASS, except the ramp core's own rows, which come from
-`signoff run signoff/ramp_core.toml --release` on commit 3262c79 (SIGNOFF PASS). Model rows
-come from the real-number model characterised in that run, and logic and flow rows from the RTL
-and the routed logic. signoff labels every row of a configuration of kind models "on the
-schematic"; the cell netlist of each run shows the project's extraction of the ramp core.
+below comes from the CI run of `.ci/run` in a fresh clone of commit e750ec0, 2026-12-25, whose
+`signoff run signoff/inuslope.toml` ended SIGNOFF PASS, except the ramp core's own rows, which
+come from `signoff run signoff/ramp_core.toml --release` on commit 3262c79 (SIGNOFF PASS) and
+were met again in that CI run. Model rows come from the real-number model characterised in that
+run, and logic and flow rows from the RTL and the routed logic. signoff labels every row of a
+configuration of kind models "on the schematic"; the cell netlist of each run shows the
+project's extraction of the ramp core.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -58,22 +79,62 @@ schematic"; the cell netlist of each run shows the project's extraction of the r
 | Model DNL (LSB, model) | at most 0.3 (stretch) | 0.012 | 0.010 | 0.013 |
 | Model missing codes, zero-input code (model) | 0, 10 to 30 (own rows) | 0, 12 | 0, 12 | 0, 13 |
 | Logic bench failures (44 cases), reset unknowns | 0 | 0, 0 | | |
-| Routed logic: DRC, antenna, worst slack slow/fast (ns) | 0, 0, at least 0 | 0, 0, setup 3.78/5.95, hold 0.44/0.16 | | |
+| Routed logic: DRC, antenna, worst slack slow/fast (ns) | 0, 0, at least 0 | 0, 0, setup 4.09/5.96, hold 0.93/0.24 | | |
 | Ramp core: DRC, LVS, area | clean, matched | clean, 209 devices and 16 ports, 103,968 um2 (398.3 x 261.0 um) | | |
 
-Four planted faults are caught: the op-amp without its nulling resistor (opamp_pm on the
+The routed logic's slacks repeat from run to run. The figures above are those of a hold and
+removal target of 0.2 ns; the README's figures before it (setup 3.78/5.95, hold 0.44/0.16 ns)
+were those of the control before its UNDER change.
+
+### Row of columns
+
+Every figure below comes from the same CI run's `signoff run signoff/inuslope_array.toml`,
+which ended SIGNOFF PASS. The ramp core is extracted, and the line driver, the column bias, the
+column reference and the columns are simulated from their schematics. The row is the reduced
+row: the head and the line, eight transistor columns at the far end, and the other 248 columns
+as scaled copies of the column, one a section.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Column fixed-pattern noise at 20.5 LSB, 4 samples (LSB) | reported; own limit 0.2 | 0.004 to 0.007 | 0.004 to 0.007 | not run |
+| Column fixed-pattern noise at 900 LSB, 4 samples (LSB) | reported; own limit 0.4 | 0.15 to 0.31 | 0.15 to 0.30 | not run |
+| Result of a 20.5 LSB input, every column (codes) | 1 at tt, 2 elsewhere (own rows) | 0.5 | 0.5 | 0.5 |
+| Gap between a code and its crossing-time result (codes) | at most 1 (own row) | 0.49 | 0.74 | 0.49 |
+| Crosstalk, a column 1 to 3 LSB above a flat scene (LSB) | at most 0.5 (own row) | 0.045 | 0.056 | 0.024 |
+| Flat bright row against one bright column (LSB) | at most 0.5 (own row) | 0.106 | 0.127 | 0.041 |
+| Slope with the procedure's code, last column (%) | within 0.75 (own row) | -0.15 | -0.04 | 0.10 |
+| Trim code from the last column's ramp | 3 to 60 (own row) | 29 | 57 | 5 |
+| Ramp INL, first and last column, from 200 ns (LSB) | at most 0.5 (own rows) | 0.11, 0.14 | 0.13, 0.17 | 0.09, 0.11 |
+| Lag of the last column behind the first (LSB) | at most 2 (own row) | 0.54 | 0.61 | 0.48 |
+| Recovery after a full ramp (LSB) | at most 0.1 (own row) | 0.015 | 0.026 | 0.010 |
+| Line driver phase margin, 10 cases (deg) | at least 60 (own row) | 69.0 | 73.3 | 64.5 |
+| Column bias and column reference phase margins (deg) | at least 60 (own rows) | 63.4, 71.1 | 63.7, 68.0 | 71.8, 75.3 |
+| Start-up with the 256 columns' load (us) | at most 20 (own row) | 6.64 | 7.65 | 5.53 |
+| nb moved by a bright row (uV) | at most 20 (own row) | 12.0 | 10.9 | 12.4 |
+| Line driver current (uA) | at most 400 (own row) | 302 | 307 | 299 |
+| Current a column (uA) | at most 15 (own row) | 13.8 | | |
+| Head without the driver, and the whole row (uA) | reported | 123, 3,959 | 123, 3,782 | 124, 4,137 |
+| Row logic bench failures (39 cases at 8 and 256 columns), reset unknowns | 0 (own rows) | 0, 0 | | |
+
+The head's 123 uA are the bias, the ramp core (its own op-amp idles in the row) and the column
+bias and reference. The whole row of 256 transistor columns, `make row-full`, has not been run
+to its end: its operating point does not converge directly, and it stands in
+`signoff/pending`.
+
+Six planted faults are caught: the op-amp without its nulling resistor (opamp_pm on the
 extracted core), both comparator coupling capacitors at twice their area (the model's
-zero-input code), a single-flop comparator synchroniser (logic bench) and a DAC quad with one
-leg on the wrong drain (LVS of the ramp core).
+zero-input code), a single-flop comparator synchroniser (logic bench), a DAC quad with one leg
+on the wrong drain (LVS of the ramp core), the row head exporting nb on its column bias port
+(row_kick: nb moved 5.8 mV at tt) and the reset conversion counting up (row logic bench).
 
-CI (`.ci/run` with an empty HOME in a fresh clone of commit ae8d715, 2026-12-25, 8 cores) passed
-195 unit tests, ended SIGNOFF PASS for `signoff/inuslope.toml` and for
-`signoff/ramp_core.toml`, and exited 0 in 658 s; its figures equal those above. An earlier CI
-run on commit a4e0950 also passed, in 881 s.
-`signoff run signoff/inuslope.toml --release` on commit c61a8b0 and
-`signoff run signoff/ramp_core.toml --release` on commit 3262c79 also ended SIGNOFF PASS.
+CI (`.ci/run` with an empty HOME and no other environment than the tool paths, in a fresh
+clone of commit e750ec0, 2026-12-25, 8 cores) passed 275 unit tests, ended SIGNOFF PASS for
+`signoff/inuslope.toml`, `signoff/inuslope_array.toml` and `signoff/ramp_core.toml`, run side
+by side, and exited 0 in 1,749 s, while a whole-row simulation shared the machine.
 
-The drawn core is shown in `doc/ramp_core_layout.png`. `signoff/pending` is empty: the one row
+The drawn core is shown in `doc/ramp_core_layout.png`. `signoff/pending` lists the parts not
+built yet (the gain modes, the row's double-sampled noise and the drawn column) and the whole
+row's run. The one row
 still missed is the stretch row input_noise, which gates nothing, and its three attempts are in
 `doc/design_failures.rst`. The runs at the crossings of the supply, temperature and passive
 ranges are in `doc/crossings.rst` (commit d401422), and the run times in
@@ -97,9 +158,14 @@ Run one conversion at typical (trim on the model, then the whole circuit on tran
     make conversion
 
 Run the unit tests, draw and extract the ramp core, then `signoff run` on each configuration
-in `signoff/`, then print the open items:
+in `signoff/` side by side (each into `build/NAME.signoff.log`, printed in turn), then print the
+open items:
 
     make test
+
+Simulate the whole row of 256 transistor columns at typical, a dark and a bright row, outside
+CI (`make row-full`, output in `build/row_full/`). It reads the last eight columns through the
+control and every column from its crossing times.
 
 Draw the ramp core into `build/layout/ramp_core.gds` and write its merged extracted netlist
 (`make layout`), or plot it into `doc/ramp_core_layout.png` (`make layout-plot`). Run the
@@ -110,16 +176,16 @@ Print the scatter of the trim procedure's slope estimate at 1, 4, 16 and 64 conv
 input, on a synthetic converter with 0.5 LSB rms of input noise, and the fewest conversions that
 keep 1.2 times its 3 sigma within 0.03% of slope (`python3 -m trim.scatter`).
 
-`make` alone builds the cosim library (`build/ctrl.so`) and the model. CI runs `.ci/run`,
-which installs the Python packages and runs `make test`.
+`make` alone builds the cosim libraries (`build/ctrl.so`, `build/row.so`) and the model. CI
+runs `.ci/run`, which installs the Python packages and runs `make test`.
 
 | Folder | Contents |
 |---|---|
-| cells/ | SPICE blocks: bias, trim_dac (typed out by `gen_trim_dac.py`), opamp, ramp_core, comparator, inuslope |
-| rtl/ | conversion control and its cosim top |
+| cells/ | SPICE blocks: bias, trim_dac (typed out by `gen_trim_dac.py`), opamp, ramp_core, comparator, inuslope, ramp_driver, column_bias, column_ref, inuslope_array (typed out by `gen_inuslope_array.py`) |
+| rtl/ | conversion control, row control and their cosim tops |
 | model/ | real-number model around the same control, and its Python driver |
 | trim/ | slope trim procedure |
-| benches/ | ngspice decks and command benches |
+| benches/ | ngspice decks and command benches; scaled copies of the column for the row benches (typed out by `column_copy.py`) |
 | flow/ | OpenROAD flow settings for the control logic |
 | signoff/ | configuration, copy of the locked limits, open items |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
