@@ -214,8 +214,9 @@ core extracted and the other blocks from their schematics.
      - CI simulates a reduced row: the real head and line, eight transistor columns at the
        far end and the other 248 as scaled copies, one a section. The control's clock comes
        from a digital oscillator, which cut a row from about 5 minutes to about 100 s. The
-       whole row runs at tt as make row-full.
-     - the array bench's run times, and the recorded whole-row run in the README.
+       whole row is the make target row-full, outside CI.
+     - the array bench's run times. The whole row has not been run to its end, since its
+       operating point does not converge directly; it stands in signoff/pending.
    * - U1
      - With 256 columns on the VREF pin (1 kOhm), VREF dips 18 mV as auto-zero begins and
        is still 5.5 mV low when it ends, so the ramp starts about 7 LSB above the level
