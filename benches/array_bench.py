@@ -12,8 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import characterise, rampfit, row  # noqa: E402
-from benches.spicerun import Corner, SpiceError, deck_text, need, run_parallel  # noqa: E402
+from benches import characterise, noise_bench, rampfit, row  # noqa: E402
+from benches.spicerun import Corner, SpiceError, deck_text, need, run, run_parallel  # noqa: E402
 from model import model  # noqa: E402
 
 # graded from the first product code, a zero input's crossing 20 cycles into the ramp, and
@@ -24,9 +24,6 @@ ROW_WINDOW = rampfit.Window(
 ROW_RAMP = characterise.RampBench("row_ramp.sp", ROW_WINDOW, row.LEVELS)
 DARK_LSB = 20.5
 BRIGHT_LSB = 900.0
-# the lone bright column's run ends past its crossing: the input, the pedestal, the
-# comparator's delay and the trimmed slope's error
-LONE_CYCLES = 1000
 LONE = row.REAL_COLUMNS - 1
 
 
@@ -47,45 +44,65 @@ def first_tap(folder):
     return figures
 
 
+def signal_stop(level_lsb):
+    """Where a row read from crossing times alone may end: past the signal crossing of an input
+    by the pedestal, the comparator's delay and the trimmed slope's error."""
+    cycles = row.LEAD_CYCLES + level_lsb * 1.02 + 45
+    return row.phase_edges()["ramp_s"] + cycles * row.CYCLE
+
+
 def main():
     corner = Corner()
     whole = sys.argv[1:] == ["--whole"]
-    # the ramp's own figures, the supplies and the lone column are judged at the nominal draw
-    nominal = not os.environ.get("SIGNOFF_SEED") and not whole
+    # A mismatch sample judges only the spread of crossing times. Its code is the one that
+    # gives the nominal slope from the dac current and c_int, and its rows end past the last
+    # crossing. The procedure's code, the codes, the ramp's own figures, the supplies and the
+    # lone column are judged at the nominal draw.
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    nominal = not sample and not whole
     columns = row.COLUMNS if whole else row.REAL_COLUMNS
-    trimmed = characterise.trim_model(corner, ROW_RAMP)
-    code = trimmed.result.code
+    if sample:
+        probe, _ = run(corner, "ramp_probe",
+                       noise_bench.ramp_deck(corner, characterise.NOMINAL_CODE))
+        code = noise_bench.trim_code(*need(probe, "idac_ua", "c_int_pf"))
+    else:
+        trimmed = characterise.trim_model(corner, ROW_RAMP)
+        code = trimmed.result.code
 
-    decks = {"dark": row_deck(corner, "dark", code, [DARK_LSB] * columns, DARK_LSB),
-             "bright": row_deck(corner, "bright", code, [BRIGHT_LSB] * columns, BRIGHT_LSB)}
+    levels = {"dark": DARK_LSB, "bright": BRIGHT_LSB}
+    decks = {name: row_deck(corner, name, code, [level] * columns, level,
+                            signal_stop(level) if sample else None)
+             for name, level in levels.items()}
     if nominal:
         check_name, check_text = characterise.check_deck(corner, trimmed)
         decks[check_name] = check_text
         lone = [DARK_LSB] * columns
         lone[LONE] = BRIGHT_LSB
-        stop = row.phase_edges()["ramp_s"] + LONE_CYCLES * row.CYCLE
-        decks["lone_bright"] = row_deck(corner, "one bright column", code, lone, DARK_LSB, stop,
-                                        [LONE])
+        decks["lone_bright"] = row_deck(corner, "one bright column", code, lone, DARK_LSB,
+                                        signal_stop(BRIGHT_LSB), [LONE])
     results = run_parallel(corner, decks, len(decks))
+
+    print(f"trim_code = {code}")
+    spreads = {name: row.spread(row.crossings(results[name][0], range(columns)))
+               for name in levels}
+    print(f"fpn_dark_lsb = {spreads['dark']:.4f}")
+    print(f"fpn_bright_lsb = {spreads['bright']:.4f}")
+    if sample:
+        return 0
+    print(f"trim_at_end = {int(trimmed.result.at_end)}")
 
     # the whole row reads its last eight columns out, and every column from crossing times
     read = range(columns - row.REAL_COLUMNS, columns)
     dark = row.row_results(results["dark"][0], read)
     bright = row.row_results(results["bright"][0], read)
-    spreads = {name: row.spread(row.crossings(results[name][0], range(columns)))
-               for name in ("dark", "bright")}
-    print(f"trim_code = {code}")
-    print(f"trim_at_end = {int(trimmed.result.at_end)}")
     for name, results_row in (("dark", dark), ("bright", bright)):
         for column, result in zip(read, results_row):
             print(f"{name}_code_{column} = {result['code']}")
             print(f"{name}_crossing_{column} = {result['crossing']:.4f}")
-    print(f"fpn_dark_lsb = {spreads['dark']:.4f}")
-    print(f"fpn_bright_lsb = {spreads['bright']:.4f}")
     print(f"dark_err_codes = {row.worst_error(dark, [DARK_LSB] * len(dark)):.3f}")
     print(f"gap_codes = {max(row.worst_gap(dark), row.worst_gap(bright)):.3f}")
     print(f"flagged_columns = {sum(r['under'] + r['over'] for r in dark + bright)}")
-    if not nominal:
+    if whole:
         return 0
 
     # the ramp at the chosen code, at both ends of the line; code 30 keeps the core run's ramp
