@@ -62,13 +62,13 @@ Row of columns
 --------------
 
 Wall times of the benches of ``signoff run signoff/inuslope_array.toml`` in the CI run of
-commit e750ec0, which ran it beside the other two configurations on 8 cores while a whole-row
-simulation also shared the machine, so every figure reads long. At the nominal draw the array
+commit e750ec0, which ran it beside the other two configurations on 8 cores, so every figure
+reads long. At the nominal draw the array
 bench runs the model's characterisation from the line's ramp, then in parallel the ramp at the
 chosen code, a dark and a bright double-sampled row, and one bright column in a dark row. A
 mismatch sample, in which only the spread of crossing times is judged, takes its code from the
-DAC current and C_int and ends its two rows past their last crossing (since commit after
-e750ec0), which cut its time by about half.
+DAC current and C_int and ends its two rows past their last crossing. That is so from commit
+65a8a91, after the run in the table, and cut a sample's time by about half.
 
 .. list-table::
    :header-rows: 1

@@ -130,7 +130,7 @@ on the wrong drain (LVS of the ramp core), the row head exporting nb on its colu
 CI (`.ci/run` with an empty HOME and no other environment than the tool paths, in a fresh
 clone of commit e750ec0, 2026-12-25, 8 cores) passed 275 unit tests, ended SIGNOFF PASS for
 `signoff/inuslope.toml`, `signoff/inuslope_array.toml` and `signoff/ramp_core.toml`, run side
-by side, and exited 0 in 1,749 s, while a whole-row simulation shared the machine.
+by side, and exited 0 in 1,749 s.
 
 The drawn core is shown in `doc/ramp_core_layout.png`. `signoff/pending` lists the parts not
 built yet (the gain modes, the row's double-sampled noise and the drawn column) and the whole
