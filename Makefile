@@ -55,11 +55,12 @@ crossings:
 	    cat build/crossings/$$corner.txt; \
 	done; $(PYTHON) doc/crossings.py build/crossings doc/crossings.rst || status=1; exit $$status
 
-# the whole row of 256 transistor columns at tt, dark and bright, outside ci; about an hour
+# the whole row of 256 transistor columns at tt, dark and bright, outside ci
 row-full: all layout
 	mkdir -p build/row_full
 	git describe --always --dirty --abbrev=12 > build/row_full/commit.txt
-	signoff sim signoff/row_full.toml row_full --corner tt --samples 0 2>&1 | tee build/row_full/run.txt
+	@status=0; signoff sim signoff/row_full.toml row_full --corner tt --samples 0 \
+	    > build/row_full/run.txt 2>&1 || status=1; cat build/row_full/run.txt; exit $$status
 
 clean:
 	rm -rf build
