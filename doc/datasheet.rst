@@ -611,8 +611,8 @@ CI simulates a reduced row: the head, the eight line sections, eight transistor 
 far end, and the other 248 columns as scaled copies of the column, one a section, with the
 control in d_cosim. Each result is taken from the columns' crossing times as well as from
 DOUT, and the fixed-pattern noise is the standard deviation of the crossing-time results across
-the eight columns. The figures come from the CI run of commit e750ec0 (SIGNOFF PASS for
-``signoff/inuslope_array.toml``).
+the eight columns. The figures come from the CI run of commit 8fb5ccf (SIGNOFF PASS for
+``signoff/inuslope_array.toml``; the CI run of commit e750ec0 gave the same figures).
 
 .. list-table::
    :header-rows: 1

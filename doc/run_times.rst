@@ -62,13 +62,13 @@ Row of columns
 --------------
 
 Wall times of the benches of ``signoff run signoff/inuslope_array.toml`` in the CI run of
-commit e750ec0, which ran it beside the other two configurations on 8 cores, so every figure
-reads long. At the nominal draw the array
-bench runs the model's characterisation from the line's ramp, then in parallel the ramp at the
-chosen code, a dark and a bright double-sampled row, and one bright column in a dark row. A
-mismatch sample, in which only the spread of crossing times is judged, takes its code from the
-DAC current and C_int and ends its two rows past their last crossing. That is so from commit
-65a8a91, after the run in the table, and cut a sample's time by about half.
+commit 8fb5ccf, 2026-12-26, which ran it beside the other two configurations on 8 cores, so
+every figure reads long. At the nominal draw the array bench runs the model's characterisation
+from the line's ramp, then in parallel the ramp at the chosen code, a dark and a bright
+double-sampled row, and one bright column in a dark row. A mismatch sample, in which only the
+spread of crossing times is judged, takes its code from the DAC current and C_int and ends its
+two rows past their last crossing (from commit 65a8a91). In the CI run of commit e750ec0, before
+that change, a sample took up to 930 s; its figures were the same as in this run.
 
 .. list-table::
    :header-rows: 1
@@ -78,35 +78,35 @@ DAC current and C_int and ends its two rows past their last crossing. That is so
      - ss_cold
      - ff_hot
    * - array, nominal
-     - 557 s
-     - 535 s
-     - 506 s
+     - 797 s
+     - 776 s
+     - 737 s
    * - array, each of 4 mismatch samples (longest)
-     - 924 s
-     - 930 s
+     - 543 s
+     - 529 s
      -
    * - crosstalk (four rows to the last column's crossing)
-     - 179 s
-     - 202 s
-     - 186 s
+     - 208 s
+     - 197 s
+     - 185 s
    * - line (loop gain, ten cases)
-     - 141 s
-     - 162 s
-     - 130 s
+     - 173 s
+     - 217 s
+     - 173 s
    * - row_startup
-     - 142 s
-     - 175 s
-     - 151 s
+     - 179 s
+     - 214 s
+     - 222 s
    * - row_kick
-     - 28 s
-     - 29 s
-     - 30 s
+     - 42 s
+     - 48 s
+     - 37 s
    * - bias_loops
      - 6 s
      - 6 s
-     - 5 s
-   * - row_logic (no corners, at 8 and 256 columns)
-     - 54 s
+     - 6 s
+   * - row_logic (no process corner bears on it, at 8 and 256 columns; longest of its three runs)
+     - 46 s
      -
      -
 
@@ -115,4 +115,4 @@ took 250 s and 259 s (commits before e750ec0 with the same benches), against the
 minutes for the array bench at one corner. A double-sampled row of the reduced row takes about
 100 s of one core with the control's clock from a digital oscillator, and took about 5 minutes
 with an analog clock source. The whole CI run, with the three configurations side by side, took
-1,749 s against the aim of 30 minutes.
+1,689 s against the aim of 30 minutes (1,749 s at commit e750ec0).

@@ -51,7 +51,7 @@ and its control is `rtl/inuslope_row.sv`. The datasheet's section Row of columns
 The ramp core (op-amp, trim DAC, C_int and reset switch) is drawn by `layout/ramp_core.tcl` and
 simulated extracted: Magic's capacitance-only extraction with the DAC's parallel fingers merged
 (`make layout`). The bias and the comparator are simulated from their schematics. Every figure
-below comes from the CI run of `.ci/run` in a fresh clone of commit e750ec0, 2026-12-25, whose
+below comes from the CI run of `.ci/run` in a fresh clone of commit 8fb5ccf, 2026-12-26, whose
 `signoff run signoff/inuslope.toml` ended SIGNOFF PASS, except the ramp core's own rows, which
 come from `signoff run signoff/ramp_core.toml --release` on commit 3262c79 (SIGNOFF PASS) and
 were met again in that CI run. Model rows come from the real-number model characterised in that
@@ -128,9 +128,10 @@ on the wrong drain (LVS of the ramp core), the row head exporting nb on its colu
 (row_kick: nb moved 5.8 mV at tt) and the reset conversion counting up (row logic bench).
 
 CI (`.ci/run` with an empty HOME and no other environment than the tool paths, in a fresh
-clone of commit e750ec0, 2026-12-25, 8 cores) passed 275 unit tests, ended SIGNOFF PASS for
+clone of commit 8fb5ccf, 2026-12-26, 8 cores) passed 275 unit tests, ended SIGNOFF PASS for
 `signoff/inuslope.toml`, `signoff/inuslope_array.toml` and `signoff/ramp_core.toml`, run side
-by side, and exited 0 in 1,749 s.
+by side, and exited 0 in 1,689 s. Every figure of its three reports equals that of the CI run
+of commit e750ec0 (1,749 s).
 
 The drawn core is shown in `doc/ramp_core_layout.png`. `signoff/pending` lists the parts not
 built yet (the gain modes, the row's double-sampled noise and the drawn column) and the whole
