@@ -13,8 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import characterise, noise_bench, rampfit, row  # noqa: E402
-from benches.spicerun import Corner, SpiceError, deck_text, need, run, run_parallel  # noqa: E402
-from model import model  # noqa: E402
+from benches.spicerun import Corner, SpiceError, need, run, run_parallel  # noqa: E402
 
 # graded from the first product code, a zero input's crossing 20 cycles into the ramp, and
 # the reset level read where the next row's reset ramp would start, after done, an idle
@@ -25,12 +24,6 @@ ROW_RAMP = characterise.RampBench("row_ramp.sp", ROW_WINDOW, row.LEVELS)
 DARK_LSB = 20.5
 BRIGHT_LSB = 900.0
 LONE = row.REAL_COLUMNS - 1
-
-
-def row_deck(corner, name, code, inputs_lsb, others_lsb, stop=None, measured=None):
-    inputs = [level * row.LSB_V for level in inputs_lsb]
-    body = row.deck(code, inputs, others_lsb * row.LSB_V, model.ROOT, stop, measured)
-    return deck_text(corner, f"row, {name}, trim code {code}", body, row.LEVELS)
 
 
 def first_tap(folder):
@@ -70,16 +63,16 @@ def main():
         code = trimmed.result.code
 
     levels = {"dark": DARK_LSB, "bright": BRIGHT_LSB}
-    decks = {name: row_deck(corner, name, code, [level] * columns, level,
-                            signal_stop(level) if sample else None)
+    decks = {name: row.row_deck(corner, f"row, {name}, trim code {code}", code,
+                                [level] * columns, level, signal_stop(level) if sample else None)
              for name, level in levels.items()}
     if nominal:
         check_name, check_text = characterise.check_deck(corner, trimmed)
         decks[check_name] = check_text
         lone = [DARK_LSB] * columns
         lone[LONE] = BRIGHT_LSB
-        decks["lone_bright"] = row_deck(corner, "one bright column", code, lone, DARK_LSB,
-                                        signal_stop(BRIGHT_LSB), [LONE])
+        decks["lone_bright"] = row.row_deck(corner, f"row, one bright column, trim code {code}",
+                                            code, lone, DARK_LSB, signal_stop(BRIGHT_LSB), [LONE])
     results = run_parallel(corner, decks, len(decks))
 
     print(f"trim_code = {code}")
@@ -106,12 +99,9 @@ def main():
         return 0
 
     # the ramp at the chosen code, at both ends of the line; code 30 keeps the core run's ramp
-    check_figures, check_folder = results[check_name]
-    checked = characterise.at_code(trimmed, check_figures, check_folder)
-    if code == characterise.NOMINAL_CODE:
-        check_folder = corner.directory / "core"
+    checked = characterise.at_code(trimmed, *results[check_name])
     last = checked.ramp
-    first = first_tap(check_folder)
+    first = first_tap(checked.folder)
     gain = characterise.NOMINAL_SLOPE_VUS / last["slope_vus"]
     print(f"bright_err_codes = {row.worst_error(bright, [BRIGHT_LSB * gain] * len(bright)):.3f}")
     print(f"slope_err_pct = {characterise.error_pct(last['slope_vus']):.4f}")

@@ -126,8 +126,9 @@ def ramp_params(terms):
     return params
 
 
-Trimmed = namedtuple("Trimmed", "currents nominal comparator params misfit result bench")
-Checked = namedtuple("Checked", "params ramp draw_change")
+# folder: the run whose waveform gave the nominal ramp (Trimmed) or the checked one (Checked)
+Trimmed = namedtuple("Trimmed", "currents nominal comparator params misfit result bench folder")
+Checked = namedtuple("Checked", "params ramp draw_change folder")
 
 
 def trim_model(corner, bench=COLUMN_RAMP):
@@ -144,7 +145,8 @@ def trim_model(corner, bench=COLUMN_RAMP):
     slopes, misfit = model_slopes(slope_table(currents, NOMINAL_CODE, nominal["slope_vus"]))
     params.update(slopes)
     result = search(lambda code, inputs: model.convert_many(params, [(v, code) for v in inputs]))
-    return Trimmed(currents, nominal, comparator, params, misfit, result, bench)
+    return Trimmed(currents, nominal, comparator, params, misfit, result, bench,
+                   results["core"][1])
 
 
 def check_deck(corner, trimmed):
@@ -160,19 +162,21 @@ def at_code(trimmed, figures, folder):
 
     The slope law is scaled through the slope of the ramp simulated at that code. draw_change
     is the change of that code's dac current between the two runs, in %, which is zero when
-    both saw one mismatch draw.
+    both saw one mismatch draw. At the nominal code the check run simulates no ramp, so the
+    core run's ramp and folder stand for it.
     """
     code = trimmed.result.code
     again, ramp = _read_core(f"check_c{code}", [code], code != NOMINAL_CODE, figures, folder,
                              trimmed.bench)
-    ramp = ramp or trimmed.nominal
+    if ramp is None:
+        ramp, folder = trimmed.nominal, trimmed.folder
     params = dict(trimmed.params)
     params.update(ramp_params(ramp["terms"]))
     names = ["S0"] + [f"S_bit{bit}" for bit in range(6) if code >> bit & 1]
     scale = ramp["terms"]["slope"] / sum(params[name] for name in names)
     for name in ["S0"] + [f"S_bit{bit}" for bit in range(6)]:
         params[name] *= scale
-    return Checked(params, ramp, 100 * (again[code] / trimmed.currents[code] - 1))
+    return Checked(params, ramp, 100 * (again[code] / trimmed.currents[code] - 1), folder)
 
 
 def model_at_corner(corner, bench=COLUMN_RAMP):

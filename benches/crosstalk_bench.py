@@ -13,8 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import characterise, row  # noqa: E402
-from benches.spicerun import Corner, deck_text, run_parallel  # noqa: E402
-from model import model  # noqa: E402
+from benches.spicerun import Corner, run_parallel  # noqa: E402
 
 VICTIM = row.REAL_COLUMNS - 1
 VICTIM_LSB = 42.5
@@ -25,11 +24,10 @@ STOP_CYCLES = row.LEAD_CYCLES + VICTIM_LSB + 40
 
 
 def crosstalk_deck(corner, name, others_lsb):
-    inputs = [others_lsb * row.LSB_V] * (row.REAL_COLUMNS - 1) + [VICTIM_LSB * row.LSB_V]
+    inputs = [others_lsb] * (row.REAL_COLUMNS - 1) + [VICTIM_LSB]
     stop = row.phase_edges()["ramp_s"] + STOP_CYCLES * row.CYCLE
-    body = row.deck(characterise.NOMINAL_CODE, inputs, others_lsb * row.LSB_V, model.ROOT, stop,
-                    [VICTIM])
-    return deck_text(corner, f"row, {name}", body, row.LEVELS)
+    return row.row_deck(corner, f"row, {name}", characterise.NOMINAL_CODE, inputs, others_lsb,
+                        stop, [VICTIM])
 
 
 def main():

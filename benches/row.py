@@ -8,7 +8,7 @@ section's tap, so the line carries their load, their kicks and their tails' bias
 
 import math
 
-from benches.spicerun import ROOT, SpiceError
+from benches.spicerun import ROOT, SpiceError, deck_text
 
 CYCLE = 10e-9
 # phases of the row control, as in rtl/inuslope_row.sv
@@ -49,10 +49,6 @@ def phase_edges():
         index += cycles
         edges[name] = FIRST_EDGE + index * CYCLE
     return edges
-
-
-def _bits(code):
-    return [(code >> bit) & 1 for bit in range(6)]
 
 
 def _vin_source(name, node, level, move_at, resistance="5k", capacitance="1p"):
@@ -151,8 +147,8 @@ def deck(code, inputs, others, root, stop=None, measured=None):
         "Vref vref_src 0 1.2",
         "Rref vref_src vref 1k",
     ]
-    for bit, value in zip(range(5, -1, -1), reversed(_bits(code))):
-        lines += [f"Vt{bit} t{bit}s 0 {{{value}*vdd}}", f"Rt{bit} t{bit}s t{bit} 1k"]
+    for bit in reversed(range(6)):
+        lines += [f"Vt{bit} t{bit}s 0 {{{code >> bit & 1}*vdd}}", f"Rt{bit} t{bit}s t{bit} 1k"]
     if whole:
         lines += full_row(inputs, move_at)
     else:
@@ -216,6 +212,14 @@ def deck(code, inputs, others, root, stop=None, measured=None):
     ]
     lines += _control(edges, stop, measured, columns, read)
     return "\n".join(lines)
+
+
+def row_deck(corner, title, code, inputs_lsb, others_lsb, stop=None, measured=None):
+    """Deck of one double-sampled row, its inputs and the copies' in LSB below the reset
+    level; the rest as for `deck`."""
+    inputs = [level * LSB_V for level in inputs_lsb]
+    body = deck(code, inputs, others_lsb * LSB_V, ROOT, stop, measured)
+    return deck_text(corner, title, body, LEVELS)
 
 
 def _control(edges, stop=None, measured=None, columns=REAL_COLUMNS,

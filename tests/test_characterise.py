@@ -94,17 +94,39 @@ def test_at_code_scales_the_law_through_the_checked_slope(tmp_path):
     terms = {"vref": 1.199, "t_start": 9e-9, "residual": [0.0] * 33, "slope": 78390.0}
     nominal = {"slope_vus": 0.07839, "terms": terms}
     trimmed = characterise.Trimmed({30: 1.56}, nominal, {}, params, 0.0, TrimResult(30, {}),
-                                   characterise.COLUMN_RAMP)
+                                   characterise.COLUMN_RAMP, tmp_path / "core")
     checked = characterise.at_code(trimmed, {"idac_c30_ua": 1.5756}, tmp_path)
     assert checked.params["S0"] == pytest.approx(60000.0 * 1.005)
     assert checked.params["S_bit5"] == pytest.approx(9600.0 * 1.005)
     assert checked.params["vref"] == 1.199
     assert checked.draw_change == pytest.approx(1.0)
+    # code 30 is the core run's code, so the checked ramp is the core run's, from its folder
+    assert checked.folder == tmp_path / "core"
+
+
+def test_at_code_takes_the_ramp_and_its_folder_from_the_check_run(tmp_path):
+    # code 29 sets bits 0, 2, 3 and 4; the law gives 77,700 V/s there and the check run's
+    # ramp 78,125, against 78,390 for the nominal ramp, which must not be taken
+    from tests.test_rampfit import SLOPE, write_ramp
+    from trim.trim import TrimResult
+    params = {"S0": 60000.0, "S_bit0": 300.0, "S_bit1": 600.0, "S_bit2": 1200.0,
+              "S_bit3": 2400.0, "S_bit4": 13800.0, "S_bit5": 9600.0}
+    nominal = {"slope_vus": 0.07839, "terms": {"slope": 78390.0}}
+    trimmed = characterise.Trimmed({29: 1.5}, nominal, {}, params, 0.0, TrimResult(29, {}),
+                                   characterise.COLUMN_RAMP, tmp_path / "core")
+    check = tmp_path / "check_c29"
+    check.mkdir()
+    write_ramp(check / "ramp.txt")
+    checked = characterise.at_code(trimmed, {"idac_c29_ua": 1.5}, check)
+    assert checked.folder == check
+    assert checked.ramp["terms"]["slope"] == pytest.approx(SLOPE, rel=1e-3)
+    assert checked.params["S0"] == pytest.approx(60000.0 * SLOPE / 77700.0, rel=1e-3)
+    assert checked.draw_change == pytest.approx(0.0)
 
 
 def test_at_code_without_the_check_current_fails(tmp_path):
     from trim.trim import TrimResult
     trimmed = characterise.Trimmed({30: 1.56}, {"slope_vus": 0.078, "terms": {}}, {}, {}, 0.0,
-                                   TrimResult(30, {}), characterise.COLUMN_RAMP)
+                                   TrimResult(30, {}), characterise.COLUMN_RAMP, tmp_path / "core")
     with pytest.raises(SpiceError):
         characterise.at_code(trimmed, {}, tmp_path)
