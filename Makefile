@@ -5,9 +5,10 @@ CROSSING_BENCHES := startup opamp dac ramp comparator azloop noise
 
 .PHONY: all test unit signoff conversion crossings row-full clean layout layout-gds layout-plot
 
-include mk/logic.mk
-
+# the first rule is the default, so it comes ahead of the included ones
 all: logic-cosim logic-model row-cosim
+
+include mk/logic.mk
 
 unit: all row-lint
 	$(PYTHON) -m pytest -q tests
