@@ -29,17 +29,25 @@ LSB_V = 0.8 / 1024
 RESET_LEVEL = 1.2
 LEVELS = ("cells/inuslope_array.sp", "benches/column_copies.sp")
 
-# the clock's rising edges are 5 ns + n x 10 ns, and the control takes START at edge 4
+# the clock's rising edges are 5 ns + n x 10 ns; START is sampled at edge 4 and reaches the
+# phase flops through its synchroniser at edge 6
 FIRST_EDGE = 5e-9
-START_EDGE_INDEX = 4
+START_EDGE_INDEX = 6
 READ_LEAD_CYCLES = 4
 READ_STEP_CYCLES = 2
 
+# Longest time step of a row. A 2 ns step moves every column's crossing-time result by the
+# same 0.03 to 0.05 LSB against 0.5 ns (dark and bright rows at tt), so a row that judges only
+# differences between columns or between rows takes it at about half the time.
+ROW_STEP = "0.5n"
+DIFFERENCE_STEP = "2n"
 
-def phase_edges():
-    """Times of the row's phase boundaries, each on a rising clock edge."""
+
+def phase_edges(start_index=START_EDGE_INDEX):
+    """Times of the row's phase boundaries, each on a rising clock edge, for a row that the
+    phase flops start at edge start_index."""
     edges = {}
-    index = START_EDGE_INDEX
+    index = start_index
     for name, cycles in (("az", 0), ("hold_r", AUTO_ZERO_CYCLES),
                          ("ramp_r", RELEASE_CYCLES), ("mid", LEAD_CYCLES + RESET_COUNTS),
                          ("hold_s", MID_RESET_CYCLES), ("ramp_s", HOLD_CYCLES),
@@ -51,19 +59,26 @@ def phase_edges():
     return edges
 
 
-def _vin_source(name, node, level, move_at, resistance="5k", capacitance="1p"):
-    return [f"Vin_{name} vsrc_{name} 0 pwl(0 {RESET_LEVEL} {move_at:.6g} {RESET_LEVEL} "
-            f"{move_at + 100e-12:.6g} {RESET_LEVEL - level:.6f})",
+def step_input(move_at):
+    """An input at the reset level that falls by its level in the hold at move_at."""
+    def waveform(level):
+        return (f"pwl(0 {RESET_LEVEL} {move_at:.6g} {RESET_LEVEL} {move_at + 100e-12:.6g} "
+                f"{RESET_LEVEL - level:.6f})")
+    return waveform
+
+
+def _vin_source(name, node, waveform, resistance="5k", capacitance="1p"):
+    return [f"Vin_{name} vsrc_{name} 0 {waveform}",
             f"Rcol_{name} vsrc_{name} {node} {resistance}",
             f"Ccol_{name} {node} 0 {capacitance}"]
 
 
-def fixture(inputs, others, move_at):
+def fixture(inputs, others, waveform, supply="vdda_col"):
     """The reduced row's columns and their inputs.
 
     `inputs` are the real columns' inputs in volts below the reset level, `others` that of
-    every scaled copy (a flat scene behind the real columns). Each copy's input stands for its
-    columns' lines in parallel.
+    every scaled copy (a flat scene behind the real columns), and waveform(level) gives an
+    input's source. Each copy's input stands for its columns' lines in parallel.
     """
     if len(inputs) != REAL_COLUMNS:
         raise SpiceError(f"{len(inputs)} inputs for {REAL_COLUMNS} transistor columns")
@@ -72,13 +87,13 @@ def fixture(inputs, others, move_at):
     for k in range(1, SECTIONS + 1):
         copies = PER_SECTION if k < SECTIONS else PER_SECTION - REAL_COLUMNS
         name = f"copies{k}"
-        lines += _vin_source(name, f"vin_{name}", others, move_at,
-                             f"{5e3 / copies:.6g}", f"{copies}p")
-        lines.append(f"Xcopies{k} vdda_col 0 iref nbc{k} vrefc{k} vin_{name} line{k} az cmpx{k} "
-                     f"column_x{copies}")
+        lines += _vin_source(name, f"vin_{name}", waveform(others), f"{5e3 / copies:.6g}",
+                             f"{copies}p")
+        lines.append(f"Xcopies{k} {supply} 0 iref nbc{k} vrefc{k} vin_{name} line{k} az "
+                     f"cmpx{k} column_x{copies}")
     for column, level in enumerate(inputs):
-        lines += _vin_source(f"c{column}", f"vin{column}", level, move_at)
-        lines.append(f"Xcol{column} vdda_col 0 iref nbc{SECTIONS} vrefc{SECTIONS} vin{column} "
+        lines += _vin_source(f"c{column}", f"vin{column}", waveform(level))
+        lines.append(f"Xcol{column} {supply} 0 iref nbc{SECTIONS} vrefc{SECTIONS} vin{column} "
                      f"line{SECTIONS} az cmp{column} comparator")
         lines.append(f"Ccmp{column} cmp{column} 0 10f")
     return lines
@@ -115,7 +130,7 @@ def full_row(inputs, move_at):
         raise SpiceError(f"{len(inputs)} inputs for {COLUMNS} columns")
     lines = []
     for column, level in enumerate(inputs):
-        lines += _vin_source(f"c{column}", f"vin{column}", level, move_at)
+        lines += _vin_source(f"c{column}", f"vin{column}", step_input(move_at)(level))
         lines.append(f"Ccmp{column} cmp{column} 0 10f")
     ports = ([f"vin{column}" for column in range(COLUMNS)]
              + [f"cmp{column}" for column in range(COLUMNS)])
@@ -124,14 +139,57 @@ def full_row(inputs, move_at):
     return lines
 
 
-def deck(code, inputs, others, root, stop=None, measured=None):
+OUTPUTS = ["az", "ramp_rst", "hold", "done", "row_valid", "dout_under", "dout_over"] + [
+    f"d{bit}" for bit in reversed(range(RESULT_BITS))]
+
+
+def logic(root, read, rst_n, start, read_waveforms):
+    """The row control in d_cosim with its clock, its pins and their bridges. It takes the
+    comparators of the columns in `read`, and RST_N, START and the RD_COL bits (least
+    significant first) from the given waveforms."""
+    lines = []
+    lines += _pin("rst_n", rst_n)
+    lines += _pin("start", start)
+    lines += _pin("settle", "0")
+    for bit, waveform in enumerate(read_waveforms):
+        lines += _pin(f"rd{bit}", waveform)
+    select = len(read_waveforms)
+    reads = " ".join(f"rd{bit}" for bit in reversed(range(select)))
+    digital_reads = " ".join(f"drd{bit}" for bit in reversed(range(select)))
+    cmp_nodes = " ".join(f"cmp{column}" for column in reversed(read))
+    digital_cmp = " ".join(f"dcmp{column}" for column in reversed(read))
+    # The clock reaches only the control, a digital model, so it comes from a digital
+    # oscillator: an analog clock source costs the solver a breakpoint at every edge, and a
+    # row's 1,200 cycles then take three times as long.
+    lines += [
+        "Vclock_rate clock_rate 0 1",
+        "Aclock clock_rate dclk clock",
+        ".model clock d_osc cntl_array=[0 2] freq_array=[100meg 100meg] duty_cycle=0.5 "
+        "init_phase=0 rise_delay=100p fall_delay=100p",
+        _wrapped("Ain [", f"rst_n start settle {reads} {cmp_nodes}".split()) + "]",
+        _wrapped("+ [", f"drst_n dstart dsettle {digital_reads} {digital_cmp}".split()) + "] pin_in",
+        ".model pin_in adc_bridge in_low={0.35*vddd} in_high={0.65*vddd} rise_delay=100p "
+        "fall_delay=100p",
+        _wrapped("Actrl [", f"dclk drst_n dstart dsettle {digital_reads} {digital_cmp}".split()) + "]",
+        "+ [" + " ".join("x" + name for name in OUTPUTS) + "] row",
+        f".model row d_cosim simulation=\"{root}/build/row\" delay=100p",
+        "Aout [" + " ".join("x" + name for name in OUTPUTS) + "]",
+        "+ [" + " ".join(OUTPUTS) + "] pin_out",
+        ".model pin_out dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p "
+        "t_fall=100p",
+    ]
+    lines += [f"Cl_{name} {name} 0 10f" for name in OUTPUTS]
+    return lines
+
+
+def deck(code, inputs, others, root, stop=None, measured=None, max_step=ROW_STEP):
     """Body of one double-sampled row: control in d_cosim, the row, measures.
 
     Eight inputs make the reduced row and 256 the whole one. The control always takes the
     last eight columns, since ngspice's d_cosim fails with the 268 inputs of a whole row's, so
     the whole row reads its other columns from their crossing times only. A row with a stop
     time ends there and measures only the crossings of the `measured` columns (every column
-    by default).
+    by default). max_step is the longest time step of the transient.
     """
     columns = len(inputs)
     whole = columns == COLUMNS
@@ -154,42 +212,11 @@ def deck(code, inputs, others, root, stop=None, measured=None):
     else:
         lines.append("Xhead vdda vdda_line 0 iref vref ramp_rst t5 t4 t3 t2 t1 t0 sum ramp ramp "
                      "line0 nbc0 vrefc0 row_head")
-        lines += fixture(inputs, others, move_at)
+        lines += fixture(inputs, others, step_input(move_at))
 
-    lines += _pin("rst_n", "pwl(0 0 15n 0 15.1n {vddd})")
-    lines += _pin("start", "pwl(0 0 41n 0 41.1n {vddd} 51n {vddd} 51.1n 0)")
-    lines += _pin("settle", "0")
-    select = (REAL_COLUMNS - 1).bit_length()
-    for bit in range(select):
-        lines += _pin(f"rd{bit}", _read_waveform(edges, bit))
-    reads = " ".join(f"rd{bit}" for bit in reversed(range(select)))
-    digital_reads = " ".join(f"drd{bit}" for bit in reversed(range(select)))
-
-    cmp_nodes = " ".join(f"cmp{column}" for column in reversed(read))
-    digital_cmp = " ".join(f"dcmp{column}" for column in reversed(read))
-    outputs = ["az", "ramp_rst", "hold", "done", "row_valid", "dout_under",
-               "dout_over"] + [f"d{bit}" for bit in reversed(range(RESULT_BITS))]
-    # The clock reaches only the control, a digital model, so it comes from a digital
-    # oscillator: an analog clock source costs the solver a breakpoint at every edge, and a
-    # row's 1,200 cycles then take three times as long.
-    lines += [
-        "Vclock_rate clock_rate 0 1",
-        "Aclock clock_rate dclk clock",
-        ".model clock d_osc cntl_array=[0 2] freq_array=[100meg 100meg] duty_cycle=0.5 "
-        "init_phase=0 rise_delay=100p fall_delay=100p",
-        _wrapped("Ain [", f"rst_n start settle {reads} {cmp_nodes}".split()) + "]",
-        _wrapped("+ [", f"drst_n dstart dsettle {digital_reads} {digital_cmp}".split()) + "] pin_in",
-        ".model pin_in adc_bridge in_low={0.35*vddd} in_high={0.65*vddd} rise_delay=100p "
-        "fall_delay=100p",
-        _wrapped("Actrl [", f"dclk drst_n dstart dsettle {digital_reads} {digital_cmp}".split()) + "]",
-        "+ [" + " ".join("x" + name for name in outputs) + "] row",
-        f".model row d_cosim simulation=\"{root}/build/row\" delay=100p",
-        "Aout [" + " ".join("x" + name for name in outputs) + "]",
-        "+ [" + " ".join(outputs) + "] pin_out",
-        ".model pin_out dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p "
-        "t_fall=100p",
-    ]
-    lines += [f"Cl_{name} {name} 0 10f" for name in outputs]
+    lines += logic(root, read, "pwl(0 0 15n 0 15.1n {vddd})",
+                   "pwl(0 0 41n 0 41.1n {vddd} 51n {vddd} 51.1n 0)",
+                   [_read_waveform(edges, bit) for bit in range((REAL_COLUMNS - 1).bit_length())])
 
     # the cosim library gives no outputs at the operating point, which leaves the columns'
     # switches half on; start from the reset state of a row instead
@@ -207,26 +234,27 @@ def deck(code, inputs, others, root, stop=None, measured=None):
         ".csparam vhalf = {0.5*vddd}",
         ".csparam chalf = {0.5*vdd}",
         ".options method=gear reltol=1e-4 klu",
-        _wrapped(".save ", [f"cmp{column}" for column in range(columns)] + outputs
+        _wrapped(".save ", [f"cmp{column}" for column in range(columns)] + OUTPUTS
                  + ["i(vdda)"] + ([] if whole else ["i(vdda_line)", "i(vdda_col)"])),
     ]
-    lines += _control(edges, stop, measured, columns, read)
+    lines += _control(edges, stop, measured, columns, read, max_step)
     return "\n".join(lines)
 
 
-def row_deck(corner, title, code, inputs_lsb, others_lsb, stop=None, measured=None):
+def row_deck(corner, title, code, inputs_lsb, others_lsb, stop=None, measured=None,
+             max_step=ROW_STEP):
     """Deck of one double-sampled row, its inputs and the copies' in LSB below the reset
     level; the rest as for `deck`."""
     inputs = [level * LSB_V for level in inputs_lsb]
-    body = deck(code, inputs, others_lsb * LSB_V, ROOT, stop, measured)
+    body = deck(code, inputs, others_lsb * LSB_V, ROOT, stop, measured, max_step)
     return deck_text(corner, title, body, LEVELS)
 
 
 def _control(edges, stop=None, measured=None, columns=REAL_COLUMNS,
-             read=range(REAL_COLUMNS)):
+             read=range(REAL_COLUMNS), max_step=ROW_STEP):
     end = stop or edges["end"]
     lines = [".control", "* the xspice default of trtol = 1 triples the run time, and moves no crossing by",
-             "* more than 0.002 cycles", "set xtrtol=7", f"tran 0.5n {end:.7g}", "",
+             "* more than 0.002 cycles", "set xtrtol=7", f"tran {max_step} {end:.7g}", "",
              "* measure: ramp starts",
              "* a failed measure keeps its old value, so preset each one and check it",
              "let t_ramp_r = -1", "let t_ramp_s = -1",

@@ -1,36 +1,37 @@
 Inuslope row control, eight columns, through d_cosim
 
 * bench pins, 100 ohm sources into 10 fF of pin load (estimated)
-* START is taken at 45 ns, so the reset ramp starts at 1005 ns and the signal ramp at 2085 ns
+* START is sampled at 45 ns and reaches the phase flops at 65 ns, so the reset ramp starts at
+* 1025 ns and the signal ramp at 2105 ns
 vclk clk_src 0 pulse(0 {vddd} 4.95n 100p 100p 4.9n 10n)
 vrst rst_src 0 pwl(0 0 15n 0 15.1n {vddd})
 vstart start_src 0 pwl(0 0 41n 0 41.1n {vddd} 51n {vddd} 51.1n 0)
 vsettle settle_src 0 0
 
-* rd_col steps through the columns every 100 ns from 12.68 us
-vrc2 rc2_src 0 pwl(0 0 13080n 0 13080.1n {vddd})
-vrc1 rc1_src 0 pwl(0 0 12880n 0 12880.1n {vddd} 13080n {vddd} 13080.1n 0 13280n 0 13280.1n {vddd})
-vrc0 rc0_src 0 pwl(0 0 12780n 0 12780.1n {vddd} 12880n {vddd} 12880.1n 0 12980n 0 12980.1n {vddd}
-+ 13080n {vddd} 13080.1n 0 13180n 0 13180.1n {vddd} 13280n {vddd} 13280.1n 0 13380n 0 13380.1n {vddd})
+* rd_col steps through the columns every 100 ns from 12.70 us
+vrc2 rc2_src 0 pwl(0 0 13100n 0 13100.1n {vddd})
+vrc1 rc1_src 0 pwl(0 0 12900n 0 12900.1n {vddd} 13100n {vddd} 13100.1n 0 13300n 0 13300.1n {vddd})
+vrc0 rc0_src 0 pwl(0 0 12800n 0 12800.1n {vddd} 12900n {vddd} 12900.1n 0 13000n 0 13000.1n {vddd}
++ 13100n {vddd} 13100.1n 0 13200n 0 13200.1n {vddd} 13300n {vddd} 13300.1n 0 13400n 0 13400.1n {vddd})
 
 * Each cmp rises a chosen number of cycles after each ramp-start edge and falls 2 ns after the
 * ramp is reset. Crossings (reset, signal) in cycles: 0 (20.5, 120.5), 1 (30.5, 530.5),
 * 2 (40.5, 20.5), 3 (2.5, 1010.5), 4 (25.5, 3.5), 5 (none, 300.5), 6 (15.5, none),
 * 7 (69.5, 1029.5).
-vcmp0 cmp0_src 0 pwl(0 0 1209.95n 0 1210.05n {vddd} 1727n {vddd} 1727.1n 0
-+ 3289.95n 0 3290.05n {vddd} 12407n {vddd} 12407.1n 0)
-vcmp1 cmp1_src 0 pwl(0 0 1309.95n 0 1310.05n {vddd} 1727n {vddd} 1727.1n 0
-+ 7389.95n 0 7390.05n {vddd} 12407n {vddd} 12407.1n 0)
-vcmp2 cmp2_src 0 pwl(0 0 1409.95n 0 1410.05n {vddd} 1727n {vddd} 1727.1n 0
-+ 2289.95n 0 2290.05n {vddd} 12407n {vddd} 12407.1n 0)
-vcmp3 cmp3_src 0 pwl(0 0 1029.95n 0 1030.05n {vddd} 1727n {vddd} 1727.1n 0
-+ 12189.95n 0 12190.05n {vddd} 12407n {vddd} 12407.1n 0)
-vcmp4 cmp4_src 0 pwl(0 0 1259.95n 0 1260.05n {vddd} 1727n {vddd} 1727.1n 0
-+ 2119.95n 0 2120.05n {vddd} 12407n {vddd} 12407.1n 0)
-vcmp5 cmp5_src 0 pwl(0 0 5089.95n 0 5090.05n {vddd} 12407n {vddd} 12407.1n 0)
-vcmp6 cmp6_src 0 pwl(0 0 1159.95n 0 1160.05n {vddd} 1727n {vddd} 1727.1n 0)
-vcmp7 cmp7_src 0 pwl(0 0 1699.95n 0 1700.05n {vddd} 1727n {vddd} 1727.1n 0
-+ 12379.95n 0 12380.05n {vddd} 12407n {vddd} 12407.1n 0)
+vcmp0 cmp0_src 0 pwl(0 0 1229.95n 0 1230.05n {vddd} 1747n {vddd} 1747.1n 0
++ 3309.95n 0 3310.05n {vddd} 12427n {vddd} 12427.1n 0)
+vcmp1 cmp1_src 0 pwl(0 0 1329.95n 0 1330.05n {vddd} 1747n {vddd} 1747.1n 0
++ 7409.95n 0 7410.05n {vddd} 12427n {vddd} 12427.1n 0)
+vcmp2 cmp2_src 0 pwl(0 0 1429.95n 0 1430.05n {vddd} 1747n {vddd} 1747.1n 0
++ 2309.95n 0 2310.05n {vddd} 12427n {vddd} 12427.1n 0)
+vcmp3 cmp3_src 0 pwl(0 0 1049.95n 0 1050.05n {vddd} 1747n {vddd} 1747.1n 0
++ 12209.95n 0 12210.05n {vddd} 12427n {vddd} 12427.1n 0)
+vcmp4 cmp4_src 0 pwl(0 0 1279.95n 0 1280.05n {vddd} 1747n {vddd} 1747.1n 0
++ 2139.95n 0 2140.05n {vddd} 12427n {vddd} 12427.1n 0)
+vcmp5 cmp5_src 0 pwl(0 0 5109.95n 0 5110.05n {vddd} 12427n {vddd} 12427.1n 0)
+vcmp6 cmp6_src 0 pwl(0 0 1179.95n 0 1180.05n {vddd} 1747n {vddd} 1747.1n 0)
+vcmp7 cmp7_src 0 pwl(0 0 1719.95n 0 1720.05n {vddd} 1747n {vddd} 1747.1n 0
++ 12399.95n 0 12400.05n {vddd} 12427n {vddd} 12427.1n 0)
 
 rclk clk_src clk 100
 rrst rst_src rst_n 100
@@ -114,7 +115,7 @@ meas tran t_valid when v(row_valid)=vhalf rise=1
 if t_valid gt 0
   let column = 0
   while column lt 8
-    let t_read = 12730n + 100n * column
+    let t_read = 12750n + 100n * column
     let weight = 1
     let raw = 0
     let misses = 0
@@ -154,12 +155,16 @@ if t_valid gt 0
 end
 
 * phase lengths from the output edges
-let t_az_on = -1
-meas tran t_az_on when v(az)=vhalf rise=1
+* the columns wait in auto-zero from reset, and auto-zero proper starts where the phase flops
+* take START, at 65 ns
 let t_az_off = -1
 meas tran t_az_off when v(az)=vhalf fall=1
-if t_az_on gt 0 & t_az_off gt 0
-  let az_cycles = floor((t_az_off - t_az_on) / 10n + 0.5)
+let az_lowest = -1
+if t_az_off gt 0
+  meas tran az_lowest min v(az) from=0.5n to=$&t_az_off
+end
+if t_az_off gt 0 & az_lowest gt vhalf
+  let az_cycles = floor((t_az_off - 65n) / 10n + 0.5)
   echo "az_cycles = $&az_cycles"
 end
 

@@ -39,7 +39,8 @@ module row_tb #(
     StartHeld,
     StartPulsed,
     StartInPhase,
-    StartTwoCycles
+    StartTwoCycles,
+    StartPending
   } start_pattern_t;
 
   typedef enum {
@@ -232,13 +233,39 @@ module row_tb #(
             !dut.column[i].slice.over, $sformatf("column %0d not cleared", i));
   end
 
+  // START as the control sees it, two edges late
+  // start_taken is the value that the phase flops took at the last rising edge.
+  logic start_meta_model = 1'b0;
+  logic start_sync_model = 1'b0;
+  logic start_taken = 1'b0;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start_meta_model <= 1'b0;
+      start_sync_model <= 1'b0;
+      start_taken      <= 1'b0;
+    end else begin
+      start_taken      <= start_sync_model;
+      start_sync_model <= start_meta_model;
+      start_meta_model <= start;
+    end
+  end
+
+  function automatic bit start_pending;
+    return start_meta_model || start_sync_model;
+  endfunction
+
   // rows
   // phase decode from the outputs: (az, ramp_rst, hold, done)
-  // IDLE and HOLD_R drive the same outputs, so the phase before tells them apart.
+  // IDLE and AUTO_ZERO drive the same outputs, since the columns wait in auto-zero, and the
+  // synchronised START tells them apart.
   function automatic phase_t decode(input phase_t last, input int hold_cycles);
     case ({az, ramp_rst, hold, done})
-      4'b1100: return PhaseAutoZero;
-      4'b0100: return last == PhaseAutoZero || last == PhaseHoldR ? PhaseHoldR : PhaseIdle;
+      4'b1100: begin
+        if (last == PhaseAutoZero || (last == PhaseIdle && start_taken)) return PhaseAutoZero;
+        return PhaseIdle;
+      end
+      4'b0100: return PhaseHoldR;
       4'b0000: return last <= PhaseRampR ? PhaseRampR : PhaseRampS;
       4'b0110: return hold_cycles <= MidResetCycles ? PhaseResetMid : PhaseHoldS;
       4'b0101: return PhaseDone;
@@ -275,19 +302,25 @@ module row_tb #(
   int counts[PhaseIllegal+1];
   int started_at = 0;
   int row_cycles = 0;
+  int waited = 0;
 
   // Drives one row from idle, or from the idle cycle after a row with START held, sampling
   // every falling edge until the first idle cycle after DONE. A window SETTLE rises in hold
   // cycle settle_from (0 for the whole row) and falls in hold cycle settle_until. With
   // reset_in given, RST_N falls in cycle reset_cycle of that phase and the row ends there.
+  // StartPending raises no START and runs the row that a START still in the synchroniser
+  // starts. A START raised start_skew_ps after a rising edge (negative: before it) shows the
+  // edge at which the synchroniser takes it.
   task automatic run_row(input start_pattern_t pattern = StartOnce,
                          input phase_t start_in = PhaseIdle,
                          input settle_pattern_t settle_pattern = SettleLow,
                          input int settle_from = 0, input int settle_until = 0,
-                         input phase_t reset_in = PhaseIdle, input int reset_cycle = 0);
+                         input phase_t reset_in = PhaseIdle, input int reset_cycle = 0,
+                         input bit skewed = 1'b0, input int start_skew_ps = 0);
     phase_t last, now;
     int hold_cycles;
     int hold_s_expected;
+    int wait_expected;
 
     expect_row();
     foreach (counts[i]) counts[i] = 0;
@@ -296,24 +329,38 @@ module row_tb #(
     hold_s_expected = settle_pattern == SettleWindow ?
         expected_hold_s(settle_from, settle_until) : HoldCycles;
     settle = settle_pattern == SettleWindow && settle_from == 0;
-    started_at = edges;
-    start = 1'b1;
+    // from idle with START low at both synchroniser flops, the row starts on the third
+    // rising edge
+    wait_expected = start_pending() || pattern == StartPending ? -1 : 2;
+    waited = 0;
+    if (skewed) begin
+      // a step returns 1 ns after a falling edge; on to the next rising edge, then the skew
+      #(Period / 2 - 1.0 + start_skew_ps * 0.001);
+      if (start_skew_ps > 0) wait_expected = 3;
+      if (start_skew_ps == 0) wait_expected = -2;
+    end
+    if (pattern != StartPending) start = 1'b1;
 
     for (row_cycles = 0; row_cycles < MaxCycles; row_cycles++) begin
       step();
       if (hold) hold_cycles += 1;
       now = decode(last, hold_cycles);
-      if (row_cycles == 0) check(now == PhaseAutoZero, "START not taken from idle");
       check(now != PhaseIllegal, $sformatf("outputs %b in no phase",
                                            {az, ramp_rst, hold, done}));
       if (now != last && now != PhaseIllegal)
         check(now == last + 1 || (last == PhaseDone && now == PhaseIdle),
               $sformatf("%0s after %0s", phase_label(now), phase_label(last)));
-      if (now == PhaseIdle) break;
-      counts[now] += 1;
+      if (now == PhaseIdle && last == PhaseDone) break;
+      if (now == PhaseIdle) begin
+        waited += 1;
+        check(waited <= 3, "START not taken within three edges");
+      end else begin
+        if (last == PhaseIdle) started_at = edges;
+        counts[now] += 1;
+      end
       last = now;
 
-      if (now == reset_in && counts[now] == reset_cycle) begin
+      if (now != PhaseIdle && now == reset_in && counts[now] == reset_cycle) begin
         reset_now();
         return;
       end
@@ -340,6 +387,15 @@ module row_tb #(
     settle = 1'b0;
 
     check(row_cycles < MaxCycles, "row never finished");
+    // an unknown wait (-1) is at most the synchroniser's two edges; at the edge itself (-2)
+    // either of its two edges may take START
+    if (wait_expected >= 0)
+      check(waited == wait_expected, $sformatf("START taken after %0d idle cycles, not %0d",
+                                               waited, wait_expected));
+    else if (wait_expected == -1)
+      check(waited <= 2, $sformatf("START taken after %0d idle cycles", waited));
+    else
+      check(waited == 2 || waited == 3, $sformatf("START taken after %0d idle cycles", waited));
     check(counts[PhaseAutoZero] == AutoZeroCycles,
           $sformatf("AUTO_ZERO %0d cycles", counts[PhaseAutoZero]));
     check(counts[PhaseHoldR] == ReleaseCycles,
@@ -368,7 +424,7 @@ module row_tb #(
   endtask
 
   task automatic check_cleared;
-    check(ramp_rst && !az && !hold && !done, "phase outputs not in reset");
+    check(ramp_rst && az && !hold && !done, "phase outputs not in reset");
     check(!row_valid && dout == 0 && !dout_under && !dout_over, "readout not cleared");
     ->columns_cleared;
   endtask
@@ -376,7 +432,7 @@ module row_tb #(
   task automatic check_idle(input int idle_cycles);
     repeat (idle_cycles) begin
       step();
-      check({az, ramp_rst, hold, done} == 4'b0100, "not idle");
+      check({az, ramp_rst, hold, done} == 4'b1100 && !start_taken, "not idle");
     end
   endtask
 
@@ -475,11 +531,16 @@ module row_tb #(
   endtask
 
   // START ignored
+  // START in the last two cycles of a row reaches the control in idle and starts the next.
   task automatic start_during(input string name, input start_pattern_t pattern,
                               input phase_t start_in = PhaseIdle);
     open_case(name);
     set_distinct();
     run_row(pattern, start_in);
+    if (start_pending()) begin
+      set_flat(20.25, 300.5);
+      run_row(StartPending);
+    end
     check_idle(20);
     read_out();
   endtask
@@ -500,14 +561,15 @@ module row_tb #(
   task automatic back_to_back;
     int previous_start;
 
-    // START high in the DONE cycle is ignored, and taken in the idle cycle after
+    // START raised in the DONE cycle reaches the control two edges later, so the next row
+    // starts one cycle later than with START held
     open_case("START in the DONE cycle and the idle cycle after");
     set_flat(20.25, 300.5);
     run_row(StartInPhase, PhaseDone);
     previous_start = started_at;
     set_distinct();
     run_row();
-    check(started_at - previous_start == BackToBackCycles,
+    check(started_at - previous_start == BackToBackCycles + 1,
           $sformatf("second row started %0d cycles after the first",
                     started_at - previous_start));
     check_idle(20);
@@ -528,7 +590,11 @@ module row_tb #(
                         started_at - previous_start));
       previous_start = started_at;
     end
+    // START dropped after DONE is still in the synchroniser and starts one more row
     start = 1'b0;
+    check(start_pending(), "START held through DONE not in the synchroniser");
+    set_flat(20.25, 300.5);
+    run_row(StartPending);
     check_idle(20);
     read_out();
   endtask
@@ -600,6 +666,18 @@ module row_tb #(
     settle_case("SETTLE through AUTO_ZERO, HOLD_R and RAMP_R", SettleBeforeMid);
   endtask
 
+  // START raised at a rising edge, 1 ps before it and 1 ps after it, and held until the row
+  // starts: the edge that takes it may differ, the row may not
+  task automatic start_at_edges;
+    for (int skew_ps = -1; skew_ps <= 1; skew_ps++) begin
+      open_case($sformatf("START raised %0d ps from a rising edge", skew_ps));
+      set_distinct();
+      run_row(StartInPhase, PhaseIdle, SettleLow, 0, 0, PhaseIdle, 0, 1'b1, skew_ps);
+      check_idle(20);
+      read_out();
+    end
+  endtask
+
   initial begin
     clear_held();
     set_flat(20.25, 300.5);
@@ -612,6 +690,7 @@ module row_tb #(
     normal_rows();
     flag_rows();
     start_ignored();
+    start_at_edges();
     back_to_back();
     registers_at_done();
     reset_cases();

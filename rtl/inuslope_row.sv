@@ -66,15 +66,23 @@ module inuslope_row #(
     end
   end
 
-  // settle synchroniser
+  // start and settle synchronisers
+  // START reaches only its first flop, so an edge of START near a clock edge cannot split the
+  // phase flops.
+  logic start_meta;
+  logic start_sync;
   logic settle_meta;
   logic settle_sync;
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
+      start_meta  <= 1'b0;
+      start_sync  <= 1'b0;
       settle_meta <= 1'b0;
       settle_sync <= 1'b0;
     end else begin
+      start_meta  <= start;
+      start_sync  <= start_meta;
       settle_meta <= settle;
       settle_sync <= settle_meta;
     end
@@ -83,13 +91,14 @@ module inuslope_row #(
   assign last_count = phase == RAMP_R ? 10'(ResetCounts - 1) : 10'(SignalCounts - 1);
 
   // Each strobe is set one edge ahead of the cycle it marks, so the columns see it straight
-  // from a flop across the whole row.
+  // from a flop across the whole row. The columns wait in auto-zero from reset and between
+  // rows, so their gates never float before a row.
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       phase     <= IDLE;
       timer     <= '0;
       count     <= '0;
-      az        <= 1'b0;
+      az        <= 1'b1;
       ramp_rst  <= 1'b1;
       hold      <= 1'b0;
       done      <= 1'b0;
@@ -105,10 +114,9 @@ module inuslope_row #(
 
       case (phase)
         IDLE: begin
-          if (start) begin
+          if (start_sync) begin
             phase <= AUTO_ZERO;
             clear <= 1'b1;
-            az    <= 1'b1;
             timer <= '0;
           end
         end
@@ -186,6 +194,7 @@ module inuslope_row #(
         // the columns copy their results at the edge that ends this cycle
         DONE: begin
           phase     <= IDLE;
+          az        <= 1'b1;
           row_valid <= 1'b1;
         end
 

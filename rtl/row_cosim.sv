@@ -28,7 +28,7 @@ module row_cosim (
 
   // A simulator sees no reset edge while rst_n is low from time zero, so the flops would start
   // from their initial values. Silicon holds them in reset at that level, so the outputs show
-  // the reset state (ramp_rst high) until rst_n rises.
-  assign out = in[13] ? core : 18'h1_0000;
+  // the reset state (az and ramp_rst high) until rst_n rises.
+  assign out = in[13] ? core : 18'h3_0000;
 
 endmodule
