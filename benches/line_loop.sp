@@ -74,8 +74,11 @@ Ccmp256 cmp256 0 10f
 .control
 let pm_worst = 1000
 let margin_worst = 10
+let cbias_worst = 10
+let cref_worst = 10
 let gm_worst = 1000
 let cases = 0
+let gm_cases = 0
 let fails = 0
 * states: ramp at three line levels, then auto-zero and line reset, where the core's reset
 * holds the line at its reset level
@@ -137,6 +140,37 @@ foreach state 1 2 3 4 5
     if margin lt margin_worst
       let margin_worst = margin
     end
+
+    * column bias and column reference, every device
+    foreach dev xmrc1 xmr1 xmrc2 xmr2 xmsc1 xms1 xmsc2 xms2 xmsc3 xms3 xmsc4 xms4 xmf1 xmf2 xml1 xml2 xml3 xml4 xml5 xml6 xml7 xml8
+      let m = @m.xh256.xhead.xcbias.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xh256.xhead.xcbias.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+      if m lt cbias_worst
+        let cbias_worst = m
+        set cbias_dev = $dev
+      end
+    end
+    foreach dev xmpd1 xmpl1 xmpd2 xmpl2 xmps1 xmps2 xmps3 xmps4 xmpc1
+      let m = abs(@m.xh256.xhead.xcbias.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh256.xhead.xcbias.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+      if m lt cbias_worst
+        let cbias_worst = m
+        set cbias_dev = $dev
+      end
+    end
+    foreach dev xmtc1 xmt1 xmtc2 xmt2 xmtc3 xmt3 xmtc4 xmt4 xm1 xm2 xmrc xmrs xmsc1 xms1 xmsc2 xms2 xmsc3 xms3 xmsc4 xms4 xmsc5 xms5 xmsc6 xms6 xmsc7 xms7 xmsc8 xms8
+      let m = @m.xh256.xhead.xcref.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xh256.xhead.xcref.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+      if m lt cref_worst
+        let cref_worst = m
+        set cref_dev = $dev
+      end
+    end
+    foreach dev xm3 xm4 xmr xmp1 xmp2 xmp3 xmp4 xmp5 xmp6 xmp7 xmp8
+      let m = abs(@m.xh256.xhead.xcref.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh256.xhead.xcref.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+      if m lt cref_worst
+        let cref_worst = m
+        set cref_dev = $dev
+      end
+    end
+    echo $name: worst headroom of the column bias at $cbias_dev, of the column reference at $cref_dev
   end
 
   foreach copy 1 256
@@ -181,31 +215,46 @@ foreach state 1 2 3 4 5
     if f_c gt 0
       meas ac ph_c find tph at=$&f_c
     end
-    * gain margin where the phase first passes -180 degrees, and the highest loop gain above
-    * twice the crossover, which a resonance of the output stage can lift past 0 dB
+    * gain margin: the highest loop gain above the crossover wherever the phase is past -180
+    * degrees, and the highest loop gain above twice the crossover, which a resonance of the
+    * output stage can lift past 0 dB whatever its phase
     let f_180 = -1
     let gain_180 = 1000
+    let beyond = -1000
     let hf_peak = 1000
     if f_c gt 0
       meas ac f_180 when ph180=0 fall=1
+      let past = tdb - 2000 * (ph180 gt 0)
+      meas ac beyond max past from=$&f_c to=1g
       let f_hf = 2 * f_c
       meas ac hf_peak max tdb from=$&f_hf to=1g
     end
+    * the sweep's points past the crossing lie below it, so the crossing itself is taken too
     if f_180 gt 0
       meas ac gain_180 find tdb at=$&f_180
+      if gain_180 gt beyond
+        let beyond = gain_180
+      end
+    end
+    * A margin above 999 dB means that the phase never passes -180 degrees up to 1 GHz.
+    if (f_c gt 0) & (t_low gt 0) & (hf_peak lt 999)
+      let margin_db = -beyond
+      if (hf_peak gt 0) & (-hf_peak lt margin_db)
+        let margin_db = -hf_peak
+      end
+      echo "gain_margin_{$name}_{$copy}col_db = $&margin_db"
+      if margin_db lt gm_worst
+        let gm_worst = margin_db
+      end
+      let gm_cases = gm_cases + 1
     end
     if (f_c gt 0) & (t_low gt 0) & (ph_c gt -999) & (f_180 gt f_c) & (gain_180 lt 999) & (hf_peak lt 0)
       let pm = 180 + ph_c
       let f_mhz = f_c / 1meg
-      let margin_db = -gain_180
       echo "pm_{$name}_{$copy}col_deg = $&pm"
       echo "crossover_{$name}_{$copy}col_mhz = $&f_mhz"
-      echo "gain_margin_{$name}_{$copy}col_db = $&margin_db"
       if pm lt pm_worst
         let pm_worst = pm
-      end
-      if margin_db lt gm_worst
-        let gm_worst = margin_db
       end
       let cases = cases + 1
     else
@@ -216,11 +265,17 @@ foreach state 1 2 3 4 5
 end
 if (fails = 0) & (cases = 10)
   echo "pm_deg = $&pm_worst"
+end
+if gm_cases = 10
   echo "gain_margin_db = $&gm_worst"
 end
 if headroom gt 0
   let margin_worst_mv = margin_worst / 1m
+  let cbias_worst_mv = cbias_worst / 1m
+  let cref_worst_mv = cref_worst / 1m
   echo "vds_margin_mv = $&margin_worst_mv"
+  echo "column_bias_vds_margin_mv = $&cbias_worst_mv"
+  echo "column_ref_vds_margin_mv = $&cref_worst_mv"
 end
 
 .endc

@@ -1,24 +1,31 @@
-row start-up, supply ramp with reset held and 256 columns in auto-zero
+row start-up, supply ramp with the control in reset and 256 columns in auto-zero
 
 .include ../cells/inuslope_array.sp
 .include column_copies.sp
 
-* supply rises in 1 us; iref and the inputs follow it
-Vdda vdda 0 pwl(0 0 1u {vdd})
-Iref vdda iref pwl(0 0 1u 10u)
+* supply rises in 1 us; iref and the inputs follow it. The operating point takes the dc
+* values, the transient the ramps.
+Vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})
+Iref vdda iref dc 10u pwl(0 0 1u 10u)
 Rref vdda iref 1g
-Vref vref_src 0 pwl(0 0 1u 1.2)
+Vref vref_src 0 dc 1.2 pwl(0 0 1u 1.2)
 Rref_src vref_src vref 1k
 
-* trim code 30, reset and auto-zero held high, each through its own source resistance
+* trim code 30
 Rt5 0 t5 1k
 Rt4 vdda t4 1k
 Rt3 vdda t3 1k
 Rt2 vdda t2 1k
 Rt1 vdda t1 1k
 Rt0 0 t0 1k
-Rrst vdda rst 1k
-Raz vdda az 1k
+
+* The control's reset state, held until START: reset and auto-zero high. They are driven from
+* the logic supply, which rises with the analog one, through the output drivers.
+Vddd vddd 0 dc {vddd} pwl(0 0 1u {vddd})
+Rrst vddd rst 100
+Crst rst 0 20f
+Raz vddd az 100
+Caz az 0 770f
 
 Xhead vdda vdda 0 iref vref rst t5 t4 t3 t2 t1 t0 sum ramp ramp line0 nbc0 vrefc0 row_head
 Xs1 0 line0 line1 nbc0 nbc1 vrefc0 vrefc1 row_section
@@ -32,7 +39,7 @@ Xs8 0 line7 line8 nbc7 nbc8 vrefc7 vrefc8 row_section
 
 * 32 columns a section in scaled copies, 31 on the last beside one comparator, inputs at the
 * reset level through their lines
-Vcols vcols_src 0 pwl(0 0 1u 1.2)
+Vcols vcols_src 0 dc 1.2 pwl(0 0 1u 1.2)
 Rcols vcols_src vcols 20
 Ccols vcols 0 256p
 Xc1 vdda 0 iref nbc1 vrefc1 vcols line1 az cmpx1 column_x32
@@ -52,17 +59,37 @@ Ccmp cmp 0 10f
 .save @m.xcol.xcore.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xcol.xcore.xmt4.msky130_fd_pr__nfet_01v8[id]
 
 .control
-tran 2n 40u uic
+* levels of the powered row in the reset state, from its operating point, so that a line that
+* never arrives is not judged against where it ended
+op
+let tail_dc = @m.xcol.xcore.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xcore.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xcore.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xcore.xmt4.msky130_fd_pr__nfet_01v8[id]
+let levels = vector(5)
+let levels[0] = v(ramp)
+let levels[1] = v(line8)
+let levels[2] = v(nbc8)
+let levels[3] = v(vrefc8)
+let levels[4] = tail_dc
+set level_text = ( $&levels )
+let line_level_mv = (v(line8) - 1.2) * 1e3
+echo "line_level_mv = $&line_level_mv"
 
-* settle times from the supply at 90% (0.9 us); the run is long enough that its end is settled
-let last = length(v(ramp)) - 1
+* step of at most 20 ns, since only settling is judged
+tran 10n 40u 0 20n uic
+let dc = vector(5)
+let index = 0
+foreach value $level_text
+  let dc[index] = $value
+  let index = index + 1
+end
+
+* settle times from the supply at 90% (0.9 us), each against its level at the operating point
 let tail = @m.xcol.xcore.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xcore.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xcore.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xcore.xmt4.msky130_fd_pr__nfet_01v8[id]
-let ramp_error = abs(v(ramp) - v(ramp)[last])
-let line_error = abs(v(line8) - v(line8)[last])
-let nbc_error = abs(v(nbc8) - v(nbc8)[last])
-let vrefc_error = abs(v(vrefc8) - v(vrefc8)[last])
+let ramp_error = abs(v(ramp) - dc[0])
+let line_error = abs(v(line8) - dc[1])
+let nbc_error = abs(v(nbc8) - dc[2])
+let vrefc_error = abs(v(vrefc8) - dc[3])
 * the tail current is judged within 1%, so its error is scaled to read 1m there
-let tail_error = abs(tail/tail[last] - 1)*0.1
+let tail_error = abs(tail/dc[4] - 1)*0.1
 let worst = 0
 let found = 0
 foreach name ramp line nbc vrefc tail
@@ -80,7 +107,7 @@ end
 if found eq 5
   echo settle_us = $&worst
 end
-let tail_ua = tail[last]*1e6
+let tail_ua = dc[4]*1e6
 echo tail_ua = $&tail_ua
 .endc
 .end

@@ -370,15 +370,29 @@ def test_readout_missing_pin(tmp_path, deck):
 
 # line driver loop gain
 
+def line_loop_gain(scale, c_line):
+    def loop_gain(f):
+        return (scale * 1e-3 * stage(100e3, 160e-12, f) * 1e-3 * stage(1e3, 1e-12, f)
+                * 1e-3 * stage(10e3, 0.5e-12 + c_line, f))
+    return loop_gain
+
+
+def phase_crossing_margin(loop_gain):
+    """Gain margin in dB where the phase of loop_gain(f), which falls from -90 to -270
+    degrees, passes -180."""
+    low, high = 1e5, 1e10
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        behind = math.degrees(cmath.phase(-loop_gain(middle))) > 0
+        low, high = (middle, high) if behind else (low, middle)
+    return -20 * math.log10(abs(loop_gain(low)))
+
+
 def line_hand(scale=1):
-    """Worst phase margin of line_loop.sp's two loops, the same in every state."""
-    margins = []
-    for c_line in (1e-12, 3e-12):
-        def loop_gain(f):
-            return (scale * 1e-3 * stage(100e3, 160e-12, f) * 1e-3 * stage(1e3, 1e-12, f)
-                    * 1e-3 * stage(10e3, 0.5e-12 + c_line, f))
-        margins.append(crossover(loop_gain)[1])
-    return {"pm_deg": min(margins)}
+    """Worst phase and gain margins of line_loop.sp's two loops, the same in every state."""
+    loops = [line_loop_gain(scale, c_line) for c_line in (1e-12, 3e-12)]
+    return {"pm_deg": min(crossover(loop)[1] for loop in loops),
+            "gain_margin_db": min(phase_crossing_margin(loop) for loop in loops)}
 
 
 def line_run(tmp_path, **params):
@@ -388,14 +402,40 @@ def line_run(tmp_path, **params):
 
 
 def test_line_loop_known(tmp_path):
-    assert_hand(line_run(tmp_path), line_hand())
+    figures = line_run(tmp_path)
+    hand = line_hand()
+    assert 10 < hand["gain_margin_db"] < 30
+    assert need(figures, "pm_deg")[0] == pytest.approx(hand["pm_deg"], abs=0.5)
+    assert need(figures, "gain_margin_db")[0] == pytest.approx(hand["gain_margin_db"], abs=0.1)
+
+
+def test_line_loop_worst_copy_either_way(tmp_path):
+    swapped = [("Xh1 lvl drive1 ramp1 sum1 copy c_line=1p", "Xh1 lvl drive1 ramp1 sum1 copy c_line=3p"),
+               ("Xh256 lvl drive256 ramp256 sum256 copy c_line=3p",
+                "Xh256 lvl drive256 ramp256 sum256 copy c_line=1p")]
+    figures = line_run(tmp_path, edits=swapped)
+    hand = line_hand()
+    assert need(figures, "pm_deg")[0] == pytest.approx(hand["pm_deg"], abs=0.5)
+    assert need(figures, "gain_margin_db")[0] == pytest.approx(hand["gain_margin_db"], abs=0.1)
+    assert need(figures, "gain_margin_reset_1col_db")[0] == pytest.approx(
+        hand["gain_margin_db"], abs=0.1)
+
+
+def test_line_loop_unstable_reads_a_negative_gain_margin(tmp_path):
+    figures = line_run(tmp_path, scale=40)
+    hand = line_hand(scale=40)["gain_margin_db"]
+    assert hand < -5
+    assert "pm_deg" not in figures
+    assert need(figures, "gain_margin_db")[0] == pytest.approx(hand, abs=0.1)
 
 
 def test_line_loop_doubled(tmp_path):
     figures = line_run(tmp_path, scale=2)
-    assert_hand(figures, line_hand(scale=2))
-    with pytest.raises(AssertionError):
-        assert_hand(figures, line_hand())
+    hand, before = line_hand(scale=2), line_hand()
+    assert need(figures, "pm_deg")[0] == pytest.approx(hand["pm_deg"], abs=0.5)
+    assert need(figures, "gain_margin_db")[0] == pytest.approx(hand["gain_margin_db"], abs=0.1)
+    assert abs(hand["gain_margin_db"] - before["gain_margin_db"]) > 5
+    assert abs(hand["pm_deg"] - before["pm_deg"]) > 2
 
 
 def test_line_loop_positive_feedback(tmp_path):

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from benches import bias_loops
-from benches.spicerun import SpiceError, deck_text, need, run
+from benches.spicerun import SpiceError, deck_text, need, parse_figures, run
 from benches.spicerun import bench_body
 from tests.test_deck_measure import CASES, control, known_corner, simulate
 
@@ -26,12 +26,23 @@ def test_startup_known(tmp_path):
     for name, settle in (("ramp", 2.1), ("line", 4.1), ("nbc", 1.1), ("vrefc", 3.1), ("tail", 5.1)):
         assert need(figures, f"{name}_settle_us")[0] == pytest.approx(settle, abs=0.02), name
     assert need(figures, "settle_us")[0] == pytest.approx(5.1, abs=0.02)
+    assert need(figures, "line_level_mv")[0] == pytest.approx(0.0, abs=0.01)
 
 
 @pytest.mark.parametrize("slowest", ["t_ramp", "t_nbc"])
 def test_startup_worst_either_way(tmp_path, slowest):
     figures = startup_run(tmp_path, t_tail="2.5u", **{slowest: "9u"})
     assert need(figures, "settle_us")[0] == pytest.approx(8.1, abs=0.02)
+
+
+def test_startup_line_judged_against_its_operating_point(tmp_path):
+    with pytest.raises(SpiceError, match="measure"):
+        startup_run(tmp_path, line_dc="1.2025")
+    figures = parse_figures((tmp_path / "startup" / "run.log").read_text(), required=False)
+    assert need(figures, "line_level_mv")[0] == pytest.approx(2.5, abs=0.01)
+    assert "line_settle_us" not in figures
+    assert "settle_us" not in figures
+    assert need(figures, "nbc_settle_us")[0] == pytest.approx(1.1, abs=0.02)
 
 
 def test_startup_unsettled_line(tmp_path):
