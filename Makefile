@@ -1,7 +1,8 @@
-CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml signoff/row_full.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/crossing% signoff/row_full.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 CROSSING_BENCHES := startup opamp dac ramp comparator azloop noise
+ROW_CROSSING_BENCHES := line line_ring bias_loops row_kick row_startup
 
 .PHONY: all test unit signoff conversion crossings row-full clean layout layout-gds layout-plot
 
@@ -44,9 +45,9 @@ layout-plot: layout
 conversion: all
 	signoff sim signoff/inuslope.toml convert --corner tt
 
-# shortest bench of each block at the range crossings, outside ci; three runs at once,
-# figures and row verdicts written to doc/crossings.rst
-crossings:
+# shortest bench of each block, the column's and the row's, at the range crossings, outside
+# ci; three runs at once, figures and row verdicts written to doc/crossings.rst
+crossings: all layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	git describe --always --dirty --abbrev=12 > build/crossings/commit.txt
@@ -54,6 +55,10 @@ crossings:
 	    signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 3 \
 	        --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
 	    cat build/crossings/$$corner.txt; \
+	    signoff sim signoff/crossings_array.toml $(ROW_CROSSING_BENCHES) --corner $$corner \
+	        --samples 0 -j 3 --out build/crossings/$$corner.row \
+	        > build/crossings/$$corner.row.txt 2>&1 || status=1; \
+	    cat build/crossings/$$corner.row.txt; \
 	done; $(PYTHON) doc/crossings.py build/crossings doc/crossings.rst || status=1; exit $$status
 
 # the whole row of 256 transistor columns at tt, dark and bright, outside ci

@@ -7,7 +7,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff" / "crossings.toml"
+CONFIG = ROOT / "signoff" / "crossing_corners.toml"
+# the single column's log of a crossing, then the row's
+LOGS = ("{}.txt", "{}.row.txt")
 
 FIGURES = {
     "opamp": ("pm_deg", "gain_db", "ugf_mhz"),
@@ -18,6 +20,12 @@ FIGURES = {
                    "vds_margin_mv", "converted"),
     "azloop": ("pm_deg",),
     "noise": ("vn_uv",),
+    "line": ("pm_deg", "gain_margin_db", "vds_margin_mv", "column_bias_vds_margin_mv",
+             "column_ref_vds_margin_mv"),
+    "line_ring": ("ring_lsb",),
+    "bias_loops": ("column_bias_pm_deg", "column_ref_pm_deg"),
+    "row_kick": ("nb_kick_uv", "nbc_kick_mv", "tail_change_pct"),
+    "row_startup": ("settle_us", "line_level_mv", "tail_ua"),
 }
 
 BENCH_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
@@ -80,18 +88,27 @@ def report(folder):
     commit = commit_file.read_text().strip()
     corners = crossings()
     names = [corner["name"] for corner in corners]
-    logs = {name: read_log(folder / f"{name}.txt", name) for name in names}
-    sources = sorted({source for _, _, source in logs.values()})
+    logs = {}
+    for name in names:
+        figures, rows, sources = {}, {}, []
+        for pattern in LOGS:
+            more_figures, more_rows, source = read_log(folder / pattern.format(name), name)
+            figures.update(more_figures)
+            rows.update(more_rows)
+            sources.append(source)
+        logs[name] = figures, rows, sources
+    sources = sorted({source for _, _, found in logs.values() for source in found})
 
     extracted = sorted({match.group(0)[2:] for path in folder.glob("*/spec/*/*/cells.spice")
                         for match in EXTRACTED_LINE.finditer(path.read_text())})
     drawn = ("The drawn cells were simulated from: " + "; ".join(extracted) + "."
              if extracted else "No drawn cell was simulated extracted.")
     lines = ["Range crossings", "===============", "",
-             "This file is written by doc/crossings.py from the logs of ``make crossings``. Each",
-             "block's shortest bench ran once, without mismatch, at the four crossings of the",
-             "supply, temperature and passive ranges below, on commit "
-             f"{commit}. Each run's closing line from signoff read: {'; '.join(sources)}.",
+             "This file is written by doc/crossings.py from the logs of ``make crossings``. The",
+             "shortest bench of each block of the single column and of the row ran once, without",
+             "mismatch, at the four crossings of the supply, temperature and passive ranges",
+             f"below, on commit {commit}. Each run's closing line from signoff read:",
+             f"{'; '.join(sources)}.",
              drawn, "",
              "An earlier run, on commit 265f083, put the pedestal outside its window at two",
              "crossings. The design failure notes give its cause and the fix.", ""]

@@ -28,6 +28,25 @@ def test_rows_and_figures_land_under_their_crossing(folder):
     assert "   * - ramp.slope_vus\n     - failed" in figures
 
 
+def test_row_logs_join_their_crossing(folder):
+    text = crossings.report(folder)
+    rows = text.split("Rows\n----")[1].split("Figures\n-------")[0]
+    ring = rows.split("   * - line_ring (LSB)\n")[1].splitlines()[:5]
+    assert ring == ["     - at most 0.1", "     - 0.004", "     - 0.12 (missed)", "     - 0.004",
+                    "     - 0.004"]
+    figures = text.split("Figures\n-------")[1]
+    margin = figures.split("   * - line.gain_margin_db\n")[1].split("   * - ")[0].splitlines()
+    assert margin == ["     - 16.2"] * 4
+    assert "   * - row_kick.nb_kick_uv\n     - failed" in figures
+    assert "ramp_driver, column_bias, column_ref" in text
+
+
+def test_missing_row_log_fails(folder):
+    (folder / "ss_cold_low_passives.row.txt").unlink()
+    with pytest.raises(crossings.CrossingsError, match="no log"):
+        crossings.report(folder)
+
+
 def test_missing_log_fails(folder):
     (folder / "ff_hot_low_supply.txt").unlink()
     with pytest.raises(crossings.CrossingsError, match="no log"):
