@@ -63,8 +63,10 @@ def main():
         code = trimmed.result.code
 
     levels = {"dark": DARK_LSB, "bright": BRIGHT_LSB}
+    # a sample's rows judge only the spread across columns, which the longer step keeps
     decks = {name: row.row_deck(corner, f"row, {name}, trim code {code}", code,
-                                [level] * columns, level, signal_stop(level) if sample else None)
+                                [level] * columns, level, signal_stop(level) if sample else None,
+                                max_step=row.DIFFERENCE_STEP if sample else row.ROW_STEP)
              for name, level in levels.items()}
     if nominal:
         check_name, check_text = characterise.check_deck(corner, trimmed)

@@ -4,6 +4,7 @@ Each bench repeats it at its own corner, on the netlist that signoff hands it, s
 share no results.
 """
 
+import re
 import sys
 from collections import namedtuple
 
@@ -18,13 +19,16 @@ CODES = range(64)
 COMPARATOR = "comparator.sp"
 LEVELS = ("zero", "mid", "full")
 
-# the deck whose ramp the model takes, the window it is graded in, and the files it includes
-# beside its cells
-RampBench = namedtuple("RampBench", "deck window levels")
+# the deck whose ramp the model takes, the window it is graded in, the files it includes
+# beside its cells, and a longest time step that replaces the deck's own (None keeps it)
+RampBench = namedtuple("RampBench", "deck window levels max_step", defaults=(None,))
 COLUMN_RAMP = RampBench("ramp.sp", rampfit.COLUMN, ())
+# A mismatch sample of the trim bench judges the slope alone. A 2 ns step gave the same slope
+# error to 0.0001% as the deck's 0.5 ns (tt and two ss_cold samples), at about half the time.
+SAMPLE_RAMP = COLUMN_RAMP._replace(max_step="2n")
 
 
-def _core_netlist(deck):
+def _core_netlist(deck, max_step=None):
     """The ramp bench's circuit without its control; every run of a sample uses it unchanged.
 
     The same netlist, header and seed give the same mismatch draw, so the dac currents, the
@@ -37,6 +41,10 @@ def _core_netlist(deck):
     netlist, control = body[:start], body[start + len(".control"):end - len(".endc")]
     if "wrdata ramp.txt" not in control:
         raise SpiceError(f"benches/{deck} does not write ramp.txt")
+    if max_step is not None:
+        control, count = re.subn(r"(?m)^tran \S+ (\S+)$", rf"tran {max_step} \1", control)
+        if count != 1:
+            raise SpiceError(f"benches/{deck} has {count} plain tran lines, not one")
     return netlist, control
 
 
@@ -54,7 +62,7 @@ def _dac_lines(corner, codes):
 
 
 def _core_deck(corner, name, codes, ramp_code, bench):
-    netlist, ramp_control = _core_netlist(bench.deck)
+    netlist, ramp_control = _core_netlist(bench.deck, bench.max_step)
     lines = _dac_lines(corner, codes)
     if ramp_code is not None:
         lines += _set_code(corner, ramp_code)

@@ -36,9 +36,11 @@ START_EDGE_INDEX = 6
 READ_LEAD_CYCLES = 4
 READ_STEP_CYCLES = 2
 
-# Longest time step of a row. A 2 ns step moves every column's crossing-time result by the
-# same 0.03 to 0.05 LSB against 0.5 ns (dark and bright rows at tt), so a row that judges only
-# differences between columns or between rows takes it at about half the time.
+# Longest time step of a row. Against 0.5 ns, a 2 ns step moves every column's crossing-time
+# result by the same 0.03 to 0.05 LSB (dark and bright rows at tt) in half the time. The
+# array bench's mismatch samples and the first-row bench take it: the spread across columns
+# and the difference of two rows moved by under 0.001 LSB. The crosstalk bench does not: at
+# 2 ns its figure fell from 0.045 to 0.015 LSB, since the longer step misses the kicks.
 ROW_STEP = "0.5n"
 DIFFERENCE_STEP = "2n"
 

@@ -2,6 +2,7 @@
 """Trim bench: the procedure runs on the model characterised at the corner, and its code is
 applied to the transistors."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -13,7 +14,9 @@ from benches.spicerun import Corner  # noqa: E402
 
 def main():
     corner = Corner()
-    trimmed_model, checked = characterise.model_at_corner(corner)
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    trimmed_model, checked = characterise.model_at_corner(
+        corner, characterise.SAMPLE_RAMP if sample else characterise.COLUMN_RAMP)
     currents, nominal, result = trimmed_model.currents, trimmed_model.nominal, trimmed_model.result
     code, trimmed, draw_change = result.code, checked.ramp, checked.draw_change
     steps = characterise.slope_table(currents, code, trimmed["slope_vus"])

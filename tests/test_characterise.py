@@ -130,3 +130,17 @@ def test_at_code_without_the_check_current_fails(tmp_path):
                                    TrimResult(30, {}), characterise.COLUMN_RAMP, tmp_path / "core")
     with pytest.raises(SpiceError):
         characterise.at_code(trimmed, {}, tmp_path)
+
+
+def test_sample_ramp_takes_the_longer_step():
+    _, control = characterise._core_netlist("ramp.sp", "2n")
+    assert "tran 2n 11.62u" in control.splitlines()
+    _, control = characterise._core_netlist("ramp.sp")
+    assert "tran 0.5n 11.62u" in control.splitlines()
+
+
+def test_step_without_a_single_tran_line_fails(monkeypatch):
+    body = "V1 a 0 1\n.control\ntran 0.5n 1u\ntran 0.5n 2u\nwrdata ramp.txt v(a)\n.endc"
+    monkeypatch.setattr(characterise, "bench_body", lambda deck: body)
+    with pytest.raises(SpiceError, match="2 plain tran lines"):
+        characterise._core_netlist("ramp.sp", "2n")
