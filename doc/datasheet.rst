@@ -550,6 +550,13 @@ A row runs through the phases below. Counts are cycles of CLK. HOLD is high thro
 reset and the signal hold, the window in which every column input moves to its pixel's signal
 level, and SETTLE extends the signal hold as it extends hold in the single column.
 
+Between rows, and from reset until the first START, the control keeps az high and the ramp in
+reset, so every column waits in auto-zero with its gates on the column reference line and none
+floats before a row. START passes a two-flop synchroniser, as RST_N and SETTLE do, so a START
+that changes near a clock edge reaches every phase flop on the same edge. The row begins at the
+second rising edge after the one that first samples START high, and a START that is high in the
+last count of the signal ramp or in DONE starts the next row after one idle cycle.
+
 .. list-table::
    :header-rows: 1
 
@@ -558,6 +565,11 @@ level, and SETTLE extends the signal hold as it extends hold in the single colum
      - az
      - ramp reset
      - Columns
+   * - idle
+     - until START, and 2 more for its synchroniser
+     - high
+     - closed
+     - waiting in auto-zero; readout registers hold the last row
    * - auto-zero
      - 64
      - high
@@ -603,6 +615,13 @@ readout registers from DONE until the next DONE, so a row is read while the next
 RD_COL[7:0] selects a column, and DOUT[10:0] (two's complement) with DOUT_UNDER and DOUT_OVER
 follows one rising CLK edge later. ROW_VALID is high once a row has finished. With START held
 high, rows repeat every 1,238 cycles.
+
+The read window of a row runs from the second rising edge after DONE rises through the first
+rising edge after the next DONE rises. At each edge of that window DOUT takes the column that
+RD_COL selects, from the row just finished. The next row replaces the registers at the edge
+that ends its DONE, so a readout that runs past the window returns columns of two rows, and
+nothing marks them. RST_N low clears the readout registers and ROW_VALID at once, so a reset
+loses the row held in them.
 
 Row characteristics
 ~~~~~~~~~~~~~~~~~~~

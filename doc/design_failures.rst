@@ -337,3 +337,28 @@ with the Verilator library and with Icarus alike. Models of up to 204 inputs ran
 crashed. The whole-row run therefore keeps the eight-column control on the last eight columns
 and reads the other 248 columns from their crossing times, which is where the fixed-pattern
 noise is taken in any case.
+
+Line level judged against 1.2 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the columns in auto-zero and the ramp in reset, the line sits 1.44 mV below 1.2 V at tt,
+since the DAC current (1.56 uA) flows from the summing node to RAMP through the reset switch.
+A start-up bench that held the line to 1.2 V itself would never have seen it settle, and one
+that held it to its own level at the end of the run could not see a line that never arrives.
+The start-up bench now takes each line's level from the operating point of the powered row in
+the control's reset state, and prints the line's distance from 1.2 V beside it.
+
+START through two flops
+~~~~~~~~~~~~~~~~~~~~~~~
+With START synchronised, a START that is high in the last count of the signal ramp or in DONE
+reaches the phase flops in idle, two edges later, and starts the next row. The row testbench
+first failed in the case that drops a held START after DONE: a row started while the bench
+took the control for idle, since idle and auto-zero now drive the same outputs. The datasheet
+states the rule, and the testbench models the synchroniser, runs the row that such a START
+starts, and fails an idle cycle in which the control took START.
+
+First row with every input back at once
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first bench of the first row after power-up returned all 256 inputs to their reset level
+in 100 ps, on the clock edge where the second row's auto-zero begins. With a 2 ns longest step
+ngspice stopped there on a time step too small, in the supply's branch. The inputs now return
+in 1 ns, half a cycle after that edge, as a row select would move them.
