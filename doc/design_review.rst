@@ -165,8 +165,10 @@ Row of columns
 
 The plan's column array was reviewed the same way, and R17 to R21 came from that review. U1 to
 U3 were found by simulating the reduced row, and P1 and P2 are repairs of checks that the
-single column already had. Figures are from the array runs named in the README, with the ramp
-core extracted and the other blocks from their schematics.
+single column already had. R25, R26 and R29 came from a review of the landed row and of the
+plan changed after it, with the minor findings M1 to M3. R22 to R24, R27 and R28 belong to the
+row on real rails and are not built yet (signoff/pending). Figures are from the array runs
+named in the README, with the ramp core extracted and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +262,65 @@ core extracted and the other blocks from their schematics.
        repeat from run to run: three runs at the old 0.1 ns target (two on four threads, one
        on one) gave equal figures, and so did two runs at 0.2 ns.
      - the flow bench's rows at every CI run.
+   * - R25
+     - The line loop bench judged the phase margin alone. The ringing found on the way (0.4
+       LSB at 165 MHz with one column at ss_cold) came with 98 degrees of margin, the
+       driver's saturation margins were printed and not judged, the column bias and column
+       reference had none, and no row bench ran one column or the crossings of the ranges.
+     - serious
+     - The line bench also judges a gain margin of 10 dB in its ten cases: the highest loop
+       gain above the crossover wherever the phase is past -180 degrees, or any loop gain
+       above 0 dB beyond twice the crossover. A short deck runs the head, the line and one
+       column through both ramp starts, and the line's ringing is what a local quadratic over
+       40 ns leaves of it from 30 to 150 ns after each start. Every device of the driver, the
+       column bias and the column reference is held 50 mV above its saturation voltage at
+       ss_cold. The row's short benches run at the range crossings.
+     - rows line_gain_margin, line_ring (every corner), driver_vds_margin,
+       column_bias_vds_margin and column_ref_vds_margin (ss_cold); the planted fault
+       driver_nulling_resistor_high (the 1.2 kOhm nulling resistor, caught by line_ring);
+       doc/crossings.rst; tests/test_ring.py and the gain margin cases of
+       tests/test_deck_measure.py.
+   * - R26
+     - The start-up bench held reset and auto-zero high from power-up, but the control left
+       reset with az low and raised it only on START, so the columns' gates floated until
+       the first row, and the bench judged each line against its own level at the end of the
+       run.
+     - serious
+     - The control keeps az high from reset and between rows. The start-up bench drives az
+       and reset from the logic supply as the control's reset outputs, and judges each line
+       against its level at the operating point of the powered row in that state. A second
+       bench powers the reduced row up with the control in d_cosim, takes START 20 us after
+       the supply reaches 90%, and holds the first row against the one after it.
+     - rows row_startup (every corner) and first_row (tt); the row logic bench (az in reset
+       and in idle); tests/test_row_decks.py (a line short of its operating-point level is
+       never settled).
+   * - R29
+     - The CI run took 203 core-minutes, about 102 minutes of wall time on two cores, and the
+       row's new benches would add to it.
+     - serious
+     - Solver steps set per bench from a comparison of its figures at two steps: the trim
+       bench's mismatch samples, which judge the slope alone, and the array bench's samples
+       and the first-row bench, which judge spreads and differences, take a 2 ns step. The
+       crosstalk bench keeps 0.5 ns, since its figure moved at 2 ns. The start-up bench steps
+       at up to 20 ns once the supply is up. .ci/run samples every process's CPU time and
+       prints it by bench and corner beside the shell's total.
+     - doc/run_times.rst, from the CI run named in the README; tests/test_run_times.py.
+   * - M1
+     - An asynchronous START that reaches the phase flops on either side of an edge leaves az
+       low for a whole row.
+     - minor
+     - START passes two flops, as RST_N and SETTLE do.
+     - row logic bench cases with START raised 1 ps before, at and 1 ps after a rising edge.
+   * - M2
+     - The datasheet stated neither the read window of a row nor that a reset clears the
+       held row.
+     - minor
+     - Both are stated in its Row operation.
+     - the row logic bench checks DOUT at every cycle of each case, a reset in every phase
+       among them.
+   * - M3
+     - ``make`` alone built only the single column's cosim library, since the included
+       rules came ahead of the default target.
+     - minor
+     - The default target comes first.
+     - tests/test_make.py.
