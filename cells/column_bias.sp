@@ -60,7 +60,8 @@ XCz1 comp vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCz2 comp vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCz3 comp vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* decoupling, 18 pF. With 7 pF the loop had under 30 degrees of margin with no column on the line.
+* decoupling, 22 pF. With 7 pF the loop had under 30 degrees of margin with no column on the
+* line, and with 18 pF 56.8 degrees at ss, 1.9 V and -20 C.
 XCdec1 nbc vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec2 nbc vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec3 nbc vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -71,6 +72,8 @@ XCdec7 nbc vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec8 nbc vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec9 nbc vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec10 nbc vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec11 nbc vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec12 nbc vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire loads
 Cw_pgate pgate vssa 10f

@@ -111,7 +111,10 @@ def report(folder):
              f"{'; '.join(sources)}.",
              drawn, "",
              "An earlier run, on commit 265f083, put the pedestal outside its window at two",
-             "crossings. The design failure notes give its cause and the fix.", ""]
+             "crossings, and one on commit 136c608 left the column bias loop with 56.8 degrees at",
+             "ss_cold_high_supply. The design failure notes give their causes and the fixes. The",
+             "saturation margins of the row's head at ff_hot_low_supply and ss_cold_low_passives,",
+             "whose rule is stated at ss_cold, are listed there and not mended.", ""]
 
     lines += table(["Crossing", "Process", "VDDA (V)", "Temperature (C)", "Resistors", "Capacitors"],
                    [[c["name"], c["process"], c["vdd"], c["temp"], c["res"], c["cap"]]

@@ -524,7 +524,7 @@ core, and adds three blocks in its head.
        and the line through 100 Ohm
      - 302 uA
    * - column bias (column_bias)
-     - the columns' tail line, held by a follower loop with 18 pF of decoupling
+     - the columns' tail line, held by a follower loop with 22 pF of decoupling
      - 35 uA
    * - column reference (column_ref)
      - a buffer of VREF for the columns' auto-zero switches and pedestal drivers, with

@@ -362,3 +362,19 @@ The first bench of the first row after power-up returned all 256 inputs to their
 in 100 ps, on the clock edge where the second row's auto-zero begins. With a 2 ns longest step
 ngspice stopped there on a time step too small, in the supply's branch. The inputs now return
 in 1 ns, half a cycle after that edge, as a row select would move them.
+
+Column bias loop at slow, cold and high supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At the range crossing of ss, 1.9 V and -20 C the column bias's follower loop had 56.8 degrees
+of phase margin with no column on its line, against 63.4 at tt. Two more decoupling units (22
+pF in all) lower its crossover, and the margin there is 62.9 degrees.
+
+Saturation margin of the bias units at the low-passive crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The saturation rule of 50 mV is stated at ss_cold, where every biasing device of the row's
+head keeps 79 mV or more. At the 1.7 V crossings with low resistors (ss at -20 C, and ff at
+85 C) the cascoded 8/8 unit sinks keep 23 to 27 mV, in the op-amp, the line driver, the column
+bias and the column reference alike: their cascode gates sit a resistor's drop above nb, and
+that drop falls with the resistor. The sinks stay in saturation and every other row holds at
+those crossings. Raising the bias resistor would move every block of the signed-off single
+column, so the case is listed here and in doc/crossings.rst rather than mended.

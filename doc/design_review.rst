@@ -196,7 +196,7 @@ named in the README, with the ramp core extracted and the other blocks from thei
        bright row kicks nb by about 0.3 mV, moving the slope by 0.6%.
      - serious
      - A column bias block gives the tails a line of their own, held by a follower loop
-       with 18 pF of decoupling. nb only reaches the gates of its reference sinks.
+       with 22 pF of decoupling. nb only reaches the gates of its reference sinks.
      - rows row_kick (nb moves 12 uV with a bright row), row_startup, column_bias_pm and
        row_flat_bright; the planted fault columns_on_core_nb.
    * - R19
