@@ -1,13 +1,18 @@
 Range crossings
 ===============
 
-This file is written by doc/crossings.py from the logs of ``make crossings``. Each
-block's shortest bench ran once, without mismatch, at the four crossings of the
-supply, temperature and passive ranges below, on commit d401422d1369. Each run's closing line from signoff read: Schematic of bias, comparator.
+This file is written by doc/crossings.py from the logs of ``make crossings``. The
+shortest bench of each block of the single column and of the row ran once, without
+mismatch, at the four crossings of the supply, temperature and passive ranges
+below, on commit 3bb68d4f70a2. Each run's closing line from signoff read:
+Schematic of bias, comparator; Schematic of comparator, bias, ramp_driver, column_bias, column_ref.
 The drawn cells were simulated from: ramp_core, extracted by the project.
 
 An earlier run, on commit 265f083, put the pedestal outside its window at two
-crossings. The design failure notes give its cause and the fix.
+crossings, and one on commit 136c608 left the column bias loop with 56.8 degrees at
+ss_cold_high_supply. The design failure notes give their causes and the fixes. The
+saturation margins of the row's head at ff_hot_low_supply and ss_cold_low_passives,
+whose rule is stated at ss_cold, are listed there and not mended.
 
 .. list-table::
    :header-rows: 1
@@ -69,12 +74,60 @@ A row that is missed at a crossing is marked missed.
      - 119
      - 74.15
      - 121.8
+   * - column_bias_pm (deg)
+     - at least 60
+     - 62.86
+     - 76.63
+     - 72.55
+     - 71.17
+   * - column_bias_vds_margin (mV)
+     - at least 50
+     - 81.86
+     - 25.94 (missed)
+     - 27.5 (missed)
+     - 87.36
+   * - column_ref_pm (deg)
+     - at least 60
+     - 67.09
+     - 75.6
+     - 70.79
+     - 73.21
+   * - column_ref_vds_margin (mV)
+     - at least 50
+     - 79.97
+     - 25 (missed)
+     - 27.38 (missed)
+     - 84.66
+   * - driver_vds_margin (mV)
+     - at least 50
+     - 79.38
+     - 24.39 (missed)
+     - 26.92 (missed)
+     - 83.87
    * - input_noise (uV)
      - at most 250
      - 371.2 (missed)
      - 506 (missed)
      - 390.7 (missed)
      - 482.2 (missed)
+   * - line_gain_margin (dB)
+     - at least 10
+     - 16.46
+     - 20.26
+     - 18.85
+     - 18.7
+   * - line_pm (deg)
+     - at least 60
+     - 73.36
+     - 64.43
+     - 68.07
+     - 69.14
+   * - line_ring (LSB)
+     - at most 0.1
+     - 0.0042
+     - 0.0022
+     - 0.0037
+     - 0.0025
    * - opamp_pm (deg)
      - at least 60
      - 84.82
@@ -87,6 +140,18 @@ A row that is missed at a crossing is marked missed.
      - 14.78
      - 13.41
      - 15.01
+   * - row_kick (uV)
+     - at most 20
+     - 11.06
+     - 12.39
+     - 12.47
+     - 11.14
+   * - row_startup (us)
+     - at most 20
+     - 7.662
+     - 5.543
+     - 7.599
+     - 5.563
    * - startup (us)
      - at most 20
      - 6.691
@@ -207,3 +272,73 @@ A bench that printed no figure at a crossing is marked failed.
      - 506.03
      - 390.67
      - 482.2
+   * - line.pm_deg
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+   * - line.gain_margin_db
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+   * - line.vds_margin_mv
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+   * - line.column_bias_vds_margin_mv
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+   * - line.column_ref_vds_margin_mv
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+   * - line_ring.ring_lsb
+     - 0.0042
+     - 0.0022
+     - 0.0037
+     - 0.0025
+   * - bias_loops.column_bias_pm_deg
+     - 62.86
+     - 76.63
+     - 72.55
+     - 71.17
+   * - bias_loops.column_ref_pm_deg
+     - 67.09
+     - 75.6
+     - 70.79
+     - 73.21
+   * - row_kick.nb_kick_uv
+     - 11.062
+     - 12.391
+     - 12.472
+     - 11.139
+   * - row_kick.nbc_kick_mv
+     - 7.7366
+     - 4.9072
+     - 7.8624
+     - 4.7512
+   * - row_kick.tail_change_pct
+     - 10.707
+     - 5.5688
+     - 10.854
+     - 5.426
+   * - row_startup.settle_us
+     - 7.662
+     - 5.5432
+     - 7.5992
+     - 5.5633
+   * - row_startup.line_level_mv
+     - -3.0368
+     - -0.60069
+     - -2.953
+     - -0.31289
+   * - row_startup.tail_ua
+     - 10.229
+     - 10.324
+     - 10.261
+     - 10.202
