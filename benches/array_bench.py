@@ -2,8 +2,9 @@
 """Array bench: the reduced row on transistors with the row control in d_cosim.
 
 The trim code comes from the procedure run on the model characterised from the ramp that the
-last column sees. Each row is double sampled: a dark row, a bright row and, outside the
-mismatch samples, the bright row's last column alone in a dark row.
+last column sees. Each row is double sampled: a dark row and a bright row. Outside the
+mismatch samples the dark row's last column is bright, so the bright row's last column is
+also seen alone among dark ones, in the same run.
 """
 
 import os
@@ -20,7 +21,8 @@ from benches.spicerun import Corner, SpiceError, need, run, run_parallel  # noqa
 # cycle, auto-zero and the release hold
 ROW_WINDOW = rampfit.Window(
     200e-9, (2 + row.AUTO_ZERO_CYCLES + row.RELEASE_CYCLES) * row.CYCLE - 1e-9)
-ROW_RAMP = characterise.RampBench("row_ramp.sp", ROW_WINDOW, row.LEVELS)
+ROW_RAMP = characterise.RampBench("row_ramp.sp", ROW_WINDOW, row.LEVELS,
+                                  codes=characterise.LAW_CODES)
 DARK_LSB = 20.5
 BRIGHT_LSB = 900.0
 LONE = row.REAL_COLUMNS - 1
@@ -63,23 +65,24 @@ def main():
         code = trimmed.result.code
 
     levels = {"dark": DARK_LSB, "bright": BRIGHT_LSB}
+    inputs = {name: [level] * columns for name, level in levels.items()}
+    if nominal:
+        inputs["dark"][LONE] = BRIGHT_LSB
     # a sample's rows judge only the spread across columns, which the longer step keeps
-    decks = {name: row.row_deck(corner, f"row, {name}, trim code {code}", code,
-                                [level] * columns, level, signal_stop(level) if sample else None,
+    decks = {name: row.row_deck(corner, f"row, {name}, trim code {code}", code, inputs[name],
+                                level, signal_stop(level) if sample else None,
                                 max_step=row.DIFFERENCE_STEP if sample else row.ROW_STEP)
              for name, level in levels.items()}
     if nominal:
         check_name, check_text = characterise.check_deck(corner, trimmed)
         decks[check_name] = check_text
-        lone = [DARK_LSB] * columns
-        lone[LONE] = BRIGHT_LSB
-        decks["lone_bright"] = row.row_deck(corner, f"row, one bright column, trim code {code}",
-                                            code, lone, DARK_LSB, signal_stop(BRIGHT_LSB), [LONE])
     results = run_parallel(corner, decks, len(decks))
 
+    # the dark row's own columns, without the bright one among them
+    dark_columns = [column for column in range(columns) if not (nominal and column == LONE)]
     print(f"trim_code = {code}")
-    spreads = {name: row.spread(row.crossings(results[name][0], range(columns)))
-               for name in levels}
+    spreads = {"dark": row.spread(row.crossings(results["dark"][0], dark_columns)),
+               "bright": row.spread(row.crossings(results["bright"][0], range(columns)))}
     print(f"fpn_dark_lsb = {spreads['dark']:.4f}")
     print(f"fpn_bright_lsb = {spreads['bright']:.4f}")
     if sample:
@@ -88,15 +91,17 @@ def main():
 
     # the whole row reads its last eight columns out, and every column from crossing times
     read = range(columns - row.REAL_COLUMNS, columns)
-    dark = row.row_results(results["dark"][0], read)
+    dark_row = row.row_results(results["dark"][0], read)
     bright = row.row_results(results["bright"][0], read)
-    for name, results_row in (("dark", dark), ("bright", bright)):
+    for name, results_row in (("dark", dark_row), ("bright", bright)):
         for column, result in zip(read, results_row):
-            print(f"{name}_code_{column} = {result['code']}")
-            print(f"{name}_crossing_{column} = {result['crossing']:.4f}")
+            kind = "lone" if name == "dark" and column not in dark_columns else name
+            print(f"{kind}_code_{column} = {result['code']}")
+            print(f"{kind}_crossing_{column} = {result['crossing']:.4f}")
+    dark = [result for column, result in zip(read, dark_row) if column in dark_columns]
     print(f"dark_err_codes = {row.worst_error(dark, [DARK_LSB] * len(dark)):.3f}")
-    print(f"gap_codes = {max(row.worst_gap(dark), row.worst_gap(bright)):.3f}")
-    print(f"flagged_columns = {sum(r['under'] + r['over'] for r in dark + bright)}")
+    print(f"gap_codes = {max(row.worst_gap(dark_row), row.worst_gap(bright)):.3f}")
+    print(f"flagged_columns = {sum(r['under'] + r['over'] for r in dark_row + bright)}")
     if whole:
         return 0
 
@@ -118,7 +123,7 @@ def main():
     print(f"driver_idd_ua = {supplies[1]:.2f}")
     print(f"column_idd_ua = {supplies[2] / row.COLUMNS:.3f}")
     print(f"row_idd_ua = {sum(supplies):.1f}")
-    alone = row.crossings(results["lone_bright"][0], [LONE])[0]
+    alone = dark_row[LONE]["crossing"]
     print(f"flat_vs_one_lsb = {abs(bright[LONE]['crossing'] - alone):.4f}")
     return 0
 

@@ -20,9 +20,13 @@ COMPARATOR = "comparator.sp"
 LEVELS = ("zero", "mid", "full")
 
 # the deck whose ramp the model takes, the window it is graded in, the files it includes
-# beside its cells, and a longest time step that replaces the deck's own (None keeps it)
-RampBench = namedtuple("RampBench", "deck window levels max_step", defaults=(None,))
+# beside its cells, a longest time step that replaces the deck's own (None keeps it), and the
+# codes whose dac currents are simulated
+RampBench = namedtuple("RampBench", "deck window levels max_step codes",
+                       defaults=(None, tuple(CODES)))
 COLUMN_RAMP = RampBench("ramp.sp", rampfit.COLUMN, ())
+# the codes that the slope law and the nominal ramp need, for a bench that prints no misfit
+LAW_CODES = tuple(sorted({0, NOMINAL_CODE} | {1 << bit for bit in range(6)}))
 # A mismatch sample of the trim bench judges the slope alone. A 2 ns step gave the same slope
 # error to 0.0001% as the deck's 0.5 ns (tt and two ss_cold samples), at about half the time.
 SAMPLE_RAMP = COLUMN_RAMP._replace(max_step="2n")
@@ -141,10 +145,10 @@ Checked = namedtuple("Checked", "params ramp draw_change folder")
 
 def trim_model(corner, bench=COLUMN_RAMP):
     """Characterise the core and the comparator, build the model and run the procedure on it."""
-    decks = {"core": _core_deck(corner, "core", list(CODES), NOMINAL_CODE, bench),
+    decks = {"core": _core_deck(corner, "core", list(bench.codes), NOMINAL_CODE, bench),
              "comparator": comparator_deck(corner)}
     results = run_parallel(corner, decks, len(decks))
-    currents, nominal = _read_core("core", list(CODES), True, *results["core"], bench)
+    currents, nominal = _read_core("core", list(bench.codes), True, *results["core"], bench)
     comparator = results["comparator"][0]
 
     params = model.ideal_params()
@@ -170,8 +174,9 @@ def at_code(trimmed, figures, folder):
 
     The slope law is scaled through the slope of the ramp simulated at that code. draw_change
     is the change of that code's dac current between the two runs, in %, which is zero when
-    both saw one mismatch draw. At the nominal code the check run simulates no ramp, so the
-    core run's ramp and folder stand for it.
+    both saw one mismatch draw, and None where the core run did not simulate that code. At the
+    nominal code the check run simulates no ramp, so the core run's ramp and folder stand for
+    it.
     """
     code = trimmed.result.code
     again, ramp = _read_core(f"check_c{code}", [code], code != NOMINAL_CODE, figures, folder,
@@ -184,7 +189,9 @@ def at_code(trimmed, figures, folder):
     scale = ramp["terms"]["slope"] / sum(params[name] for name in names)
     for name in ["S0"] + [f"S_bit{bit}" for bit in range(6)]:
         params[name] *= scale
-    return Checked(params, ramp, 100 * (again[code] / trimmed.currents[code] - 1), folder)
+    before = trimmed.currents.get(code)
+    draw_change = None if before is None else 100 * (again[code] / before - 1)
+    return Checked(params, ramp, draw_change, folder)
 
 
 def model_at_corner(corner, bench=COLUMN_RAMP):

@@ -144,3 +144,22 @@ def test_step_without_a_single_tran_line_fails(monkeypatch):
     monkeypatch.setattr(characterise, "bench_body", lambda deck: body)
     with pytest.raises(SpiceError, match="2 plain tran lines"):
         characterise._core_netlist("ramp.sp", "2n")
+
+
+def test_law_codes_are_each_bit_alone_zero_and_the_nominal_code():
+    assert characterise.LAW_CODES == (0, 1, 2, 4, 8, 16, 30, 32)
+
+
+def test_at_code_outside_the_characterised_codes_has_no_draw_change(tmp_path):
+    from tests.test_rampfit import write_ramp
+    from trim.trim import TrimResult
+    params = {"S0": 60000.0, "S_bit0": 300.0, "S_bit1": 600.0, "S_bit2": 1200.0,
+              "S_bit3": 2400.0, "S_bit4": 13800.0, "S_bit5": 9600.0}
+    nominal = {"slope_vus": 0.07839, "terms": {"slope": 78390.0}}
+    currents = {code: 1.5 for code in characterise.LAW_CODES}
+    trimmed = characterise.Trimmed(currents, nominal, {}, params, 0.0, TrimResult(29, {}),
+                                   characterise.COLUMN_RAMP, tmp_path / "core")
+    check = tmp_path / "check_c29"
+    check.mkdir()
+    write_ramp(check / "ramp.txt")
+    assert characterise.at_code(trimmed, {"idac_c29_ua": 1.5}, check).draw_change is None
