@@ -5,8 +5,9 @@ Usage: python3 doc/run_times.py sample CSV STOP_FILE ROOT_PID
        python3 doc/run_times.py table CSV [MEASURED_SECONDS]
 
 `sample` reads every process's CPU time from /proc once a second until STOP_FILE appears, and
-writes one row a process: pid, parent, command, working folder and CPU seconds. `table` keeps
-the processes that descend from ROOT_PID's run and sums them by the folder that they ran in.
+writes one row a process: pid, parent, command, folder and CPU seconds. The folder is the run
+folder that signoff handed the process or an ancestor (SIGNOFF_DIR), else its working folder.
+`table` keeps the processes that descend from ROOT_PID's run and sums them by that folder.
 """
 
 import csv
@@ -19,9 +20,9 @@ from pathlib import Path
 
 POLL_SECONDS = 1.0
 FIELDS = ("pid", "parent", "command", "folder", "cpu_s")
-RUN_FOLDER = re.compile(r"/build/signoff/(?P<config>[^/]+)/(?:spec/(?P<bench>[^/]+)/"
+RUN_FOLDER = re.compile(r"build/signoff/(?P<config>[^/.]+)/(?:spec/(?P<bench>[^/]+)/"
                         r"(?P<corner>[^/]+?)(?P<sample>_sample_\d+)?(?:/|$)|"
-                        r"faults/(?P<fault>[^/]+))")
+                        r"faults/(?P<fault>[^/]+)|(?P<own>cells|drc|lvs|pex)(?:/|$))")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # the column of what no corner names: a planted fault's runs at every corner, the build
 WHOLE = "no corner"
@@ -42,6 +43,18 @@ def read_stat(pid, ticks):
     return command, int(fields[1]), fields[19], (int(fields[11]) + int(fields[12])) / ticks
 
 
+def run_folder(pid):
+    """SIGNOFF_DIR from a process's environment, else its working folder."""
+    try:
+        environment = Path(f"/proc/{pid}/environ").read_bytes().split(b"\0")
+        for entry in environment:
+            if entry.startswith(b"SIGNOFF_DIR="):
+                return entry.split(b"=", 1)[1].decode(errors="replace")
+        return os.readlink(f"/proc/{pid}/cwd")
+    except OSError:
+        return "?"
+
+
 def sample(csv_path, stop_file, root):
     ticks = os.sysconf("SC_CLK_TCK")
     seen = {}
@@ -56,11 +69,7 @@ def sample(csv_path, stop_file, root):
             command, parent, started, cpu = stat
             key = (int(name), started)
             if key not in seen:
-                try:
-                    folder = os.readlink(f"/proc/{name}/cwd")
-                except OSError:
-                    folder = "?"
-                seen[key] = [int(name), parent, command, folder, cpu]
+                seen[key] = [int(name), parent, command, run_folder(name), cpu]
             seen[key][4] = cpu
         if stopping:
             break
@@ -112,22 +121,32 @@ def descendants(processes, root):
 
 
 def place(command, folder):
-    """Configuration, bench and column of the table that a process's CPU time goes to."""
+    """Configuration, bench and column of the table that a process's CPU time goes to, or None
+    for a process outside every run folder of signoff."""
     match = RUN_FOLDER.search(folder)
     if not match:
-        return "build and unit tests", command, WHOLE
+        return None
     if match.group("fault"):
         return match.group("config"), f"planted fault {match.group('fault')}", WHOLE
+    if match.group("own"):
+        return match.group("config"), f"signoff's {match.group('own')}", WHOLE
     corner = match.group("corner")
     column = f"{corner} samples" if match.group("sample") else corner
     return match.group("config"), match.group("bench"), column
 
 
 def totals(processes, root):
+    """CPU seconds by table cell. A process outside every run folder, such as a simulator
+    that a bench starts in a folder of its own, counts to its nearest ancestor inside one."""
+    found = descendants(processes, root)
+    by_pid = {process[0]: process for process in found}
     table = defaultdict(float)
-    for _, _, command, folder, cpu in descendants(processes, root):
-        config, bench, column = place(command, folder)
-        table[config, bench, column] += cpu
+    for pid, parent, command, folder, cpu in found:
+        cell = place(command, folder)
+        while cell is None and parent in by_pid:
+            _, parent, _, ancestor_folder, _ = by_pid[parent]
+            cell = place(command, ancestor_folder)
+        table[cell or ("build and unit tests", command, WHOLE)] += cpu
     if not table:
         raise RunTimesError(f"no process descends from {root}")
     return table
@@ -140,6 +159,15 @@ def columns(table):
 
 
 def text_table(table, measured=None):
+    # a bench or command under a second in all goes to one row of its configuration
+    sums = defaultdict(float)
+    for (config, bench, _), value in table.items():
+        sums[config, bench] += value
+    merged = defaultdict(float)
+    for (config, bench, column), value in table.items():
+        small = sums[config, bench] < 1.0
+        merged[config, "others, each under 1 s" if small else bench, column] += value
+    table = merged
     heads = columns(table)
     keys = sorted({(config, bench) for config, bench, _ in table},
                   key=lambda key: (key[0] == "build and unit tests", key))
@@ -149,7 +177,7 @@ def text_table(table, measured=None):
     for config, bench in keys:
         row = [table.get((config, bench, column), 0.0) for column in heads]
         lines += [f"   * - {config}", f"     - {bench}"]
-        lines += [f"     - {value:.0f}" if value else "     -" for value in row]
+        lines += [f"     - {value:.0f}" if value >= 0.5 else "     -" for value in row]
         lines.append(f"     - {sum(row):.0f}")
     total = sum(table.values())
     lines += ["", f"Sum of the table: {total:.0f} s ({total / 60:.1f} core-minutes)."]
