@@ -630,8 +630,9 @@ CI simulates a reduced row: the head, the eight line sections, eight transistor 
 far end, and the other 248 columns as scaled copies of the column, one a section, with the
 control in d_cosim. Each result is taken from the columns' crossing times as well as from
 DOUT, and the fixed-pattern noise is the standard deviation of the crossing-time results across
-the eight columns. The figures come from the CI run of commit 8fb5ccf (SIGNOFF PASS for
-``signoff/inuslope_array.toml``; the CI run of commit e750ec0 gave the same figures).
+the eight columns. In the dark row the last transistor column is bright, which gives the bright
+row's last column alone among dark ones in the same run. The figures come from the CI run of
+commit 8c53281 (SIGNOFF PASS for ``signoff/inuslope_array.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -653,13 +654,13 @@ the eight columns. The figures come from the CI run of commit 8fb5ccf (SIGNOFF P
      - 0.49
    * - Column fixed-pattern noise at 20.5 LSB, 4 samples (LSB)
      - at most 0.2
-     - 0.004 to 0.007
-     - 0.004 to 0.007
+     - 0.006 to 0.009
+     - 0.005 to 0.008
      - not run
    * - Column fixed-pattern noise at 900 LSB, 4 samples (LSB)
      - at most 0.4
-     - 0.15 to 0.31
-     - 0.15 to 0.30
+     - 0.22 to 0.28
+     - 0.21 to 0.27
      - not run
    * - Crosstalk, a column 1 to 3 LSB above a flat scene (LSB)
      - at most 0.5
@@ -668,7 +669,7 @@ the eight columns. The figures come from the CI run of commit 8fb5ccf (SIGNOFF P
      - 0.024
    * - Bright row against one bright column (LSB)
      - at most 0.5
-     - 0.106
+     - 0.107
      - 0.127
      - 0.041
    * - Slope with the procedure's code, last column (%)
@@ -701,16 +702,41 @@ the eight columns. The figures come from the CI run of commit 8fb5ccf (SIGNOFF P
      - 69.0
      - 73.3
      - 64.5
+   * - Line driver gain margin, worst of 10 cases (dB)
+     - at least 10
+     - 18.6
+     - 16.5
+     - 20.3
+   * - Ringing of the line with one column, after each ramp start (LSB)
+     - at most 0.1
+     - 0.0028
+     - 0.0037
+     - 0.0024
+   * - Saturation margin of the line driver, column bias and column reference (mV)
+     - at least 50 at ss_cold
+     -
+     - 79.4, 80.1, 80.0
+     -
    * - Column bias and column reference phase margins (deg)
      - at least 60
-     - 63.4, 71.1
-     - 63.7, 68.0
-     - 71.8, 75.3
-   * - Start-up of ramp, line, column bias and reference to 1 mV (us)
+     - 68.8, 71.1
+     - 67.6, 68.0
+     - 76.2, 75.3
+   * - Start-up of ramp, line, column bias and reference to 1 mV, tail current to 1% (us)
      - at most 20
      - 6.64
      - 7.65
      - 5.53
+   * - Line's reset level against 1.2 V, at the operating point (mV)
+     - reported
+     - -1.44
+     - -2.93
+     - -0.17
+   * - First row after power-up against the next, every column (LSB)
+     - at most 1
+     - 0.066
+     -
+     - 
    * - Move of nb under a bright row (uV)
      - at most 20
      - 12.0
@@ -728,14 +754,27 @@ the eight columns. The figures come from the CI run of commit 8fb5ccf (SIGNOFF P
      - 14.5
    * - Supply current of the head without the driver, and of the row (uA)
      - reported
-     - 123, 3,959
-     - 123, 3,782
-     - 124, 4,137
+     - 123, 3,958
+     - 123, 3,779
+     - 123, 4,138
 
 A column 1, 2 or 3 LSB above a flat scene, whose other columns decide just before it, crosses
 0.024 to 0.056 LSB from where it crosses alone. A bright column in a row of bright columns reads
-0.041 to 0.127 LSB from the same column bright alone in a dark row, so the columns' tail kicks stay
-on their own line.
+0.041 to 0.127 LSB from the same column bright alone in the dark row, so the columns' tail kicks
+stay on their own line.
+
+The ringing is what a least-squares quadratic over 40 ns leaves of the line from 30 to 150 ns
+after each ramp start, with one column on the line and the head's strobes at the control's
+timing: a ring above about 40 MHz reads at 0.8 to 1.25 of its amplitude, and the ramp's own
+start transient is left out. The gain margin is the least loop gain below 0 dB above the
+crossover wherever the phase is past -180 degrees, and a loop gain above 0 dB beyond twice the
+crossover reads as a negative margin. Start-up runs from the control's reset state (az and
+the ramp reset high) as the supply rises in 1 us, and each line is judged against its level at
+the operating point of the powered row, since the line's reset level sits below 1.2 V by the
+DAC current through the reset switch. The first row starts 20 us after the supply reaches 90%,
+with START held for a second row, both at a 20.5 LSB input. The saturation margins of 50 mV
+hold at ss_cold. At the 1.7 V range crossings with low resistors the bias units of the head
+keep 23 to 27 mV (doc/crossings.rst).
 
 The whole row of 256 transistor columns runs as ``make row-full``: the control on the last
 eight columns and every column's crossing times, since ngspice's d_cosim fails with a whole

@@ -51,7 +51,7 @@ and its control is `rtl/inuslope_row.sv`. The datasheet's section Row of columns
 The ramp core (op-amp, trim DAC, C_int and reset switch) is drawn by `layout/ramp_core.tcl` and
 simulated extracted: Magic's capacitance-only extraction with the DAC's parallel fingers merged
 (`make layout`). The bias and the comparator are simulated from their schematics. Every figure
-below comes from the CI run of `.ci/run` in a fresh clone of commit 8fb5ccf, 2026-12-26, whose
+below comes from the CI run of `.ci/run` in a fresh clone of commit 8c53281, 2026-12-26, whose
 `signoff run signoff/inuslope.toml` ended SIGNOFF PASS, except the ramp core's own rows, which
 come from `signoff run signoff/ramp_core.toml --release` on commit 3262c79 (SIGNOFF PASS) and
 were met again in that CI run. Model rows come from the real-number model characterised in that
@@ -92,54 +92,68 @@ Every figure below comes from the same CI run's `signoff run signoff/inuslope_ar
 which ended SIGNOFF PASS. The ramp core is extracted, and the line driver, the column bias, the
 column reference and the columns are simulated from their schematics. The row is the reduced
 row: the head and the line, eight transistor columns at the far end, and the other 248 columns
-as scaled copies of the column, one a section.
+as scaled copies of the column, one a section. The line's ringing runs the head, the line and
+one transistor column.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Column fixed-pattern noise at 20.5 LSB, 4 samples (LSB) | reported; own limit 0.2 | 0.004 to 0.007 | 0.004 to 0.007 | not run |
-| Column fixed-pattern noise at 900 LSB, 4 samples (LSB) | reported; own limit 0.4 | 0.15 to 0.31 | 0.15 to 0.30 | not run |
+| Column fixed-pattern noise at 20.5 LSB, 4 samples (LSB) | reported; own limit 0.2 | 0.006 to 0.009 | 0.005 to 0.008 | not run |
+| Column fixed-pattern noise at 900 LSB, 4 samples (LSB) | reported; own limit 0.4 | 0.22 to 0.28 | 0.21 to 0.27 | not run |
 | Result of a 20.5 LSB input, every column (codes) | 1 at tt, 2 elsewhere (own rows) | 0.5 | 0.5 | 0.5 |
 | Gap between a code and its crossing-time result (codes) | at most 1 (own row) | 0.49 | 0.74 | 0.49 |
 | Crosstalk, a column 1 to 3 LSB above a flat scene (LSB) | at most 0.5 (own row) | 0.045 | 0.056 | 0.024 |
-| Flat bright row against one bright column (LSB) | at most 0.5 (own row) | 0.106 | 0.127 | 0.041 |
+| Flat bright row against one bright column (LSB) | at most 0.5 (own row) | 0.107 | 0.127 | 0.041 |
 | Slope with the procedure's code, last column (%) | within 0.75 (own row) | -0.15 | -0.04 | 0.10 |
 | Trim code from the last column's ramp | 3 to 60 (own row) | 29 | 57 | 5 |
 | Ramp INL, first and last column, from 200 ns (LSB) | at most 0.5 (own rows) | 0.11, 0.14 | 0.13, 0.17 | 0.09, 0.11 |
 | Lag of the last column behind the first (LSB) | at most 2 (own row) | 0.54 | 0.61 | 0.48 |
 | Recovery after a full ramp (LSB) | at most 0.1 (own row) | 0.015 | 0.026 | 0.010 |
 | Line driver phase margin, 10 cases (deg) | at least 60 (own row) | 69.0 | 73.3 | 64.5 |
-| Column bias and column reference phase margins (deg) | at least 60 (own rows) | 63.4, 71.1 | 63.7, 68.0 | 71.8, 75.3 |
-| Start-up with the 256 columns' load (us) | at most 20 (own row) | 6.64 | 7.65 | 5.53 |
+| Line driver gain margin, 10 cases (dB) | at least 10 (own row) | 18.6 | 16.5 | 20.3 |
+| Ringing of the line with one column, after each ramp start (LSB) | at most 0.1 (own row) | 0.003 | 0.004 | 0.002 |
+| Saturation margin of the line driver, column bias and column reference (mV) | at least 50 at ss_cold (own rows) | | 79.4, 80.1, 80.0 | |
+| Column bias and column reference phase margins (deg) | at least 60 (own rows) | 68.8, 71.1 | 67.6, 68.0 | 76.2, 75.3 |
+| Start-up from the control's reset state with the 256 columns' load (us) | at most 20 (own row) | 6.64 | 7.65 | 5.53 |
+| First row after power-up against the next, every column (LSB) | at most 1 (own row) | 0.066 | | |
 | nb moved by a bright row (uV) | at most 20 (own row) | 12.0 | 10.9 | 12.4 |
 | Line driver current (uA) | at most 400 (own row) | 302 | 307 | 299 |
 | Current a column (uA) | at most 15 (own row) | 13.8 | | |
-| Head without the driver, and the whole row (uA) | reported | 123, 3,959 | 123, 3,782 | 124, 4,137 |
-| Row logic bench failures (39 cases at 8 and 256 columns), reset unknowns | 0 (own rows) | 0, 0 | | |
+| Head without the driver, and the whole row (uA) | reported | 123, 3,958 | 123, 3,779 | 123, 4,138 |
+| Row logic bench failures (42 cases at 8 and 256 columns), reset unknowns | 0 (own rows) | 0, 0 | | |
 
 The head's 123 uA are the bias, the ramp core (its own op-amp idles in the row) and the column
 bias and reference. The whole row of 256 transistor columns, `make row-full`, has not been run
 to its end: its operating point does not converge directly, and it stands in
 `signoff/pending`.
 
-Six planted faults are caught: the op-amp without its nulling resistor (opamp_pm on the
+The line's ringing and the gain margin are defined in the datasheet's Row characteristics.
+The start-up judges each line against its level at the operating point of the powered row:
+the line's reset level sits 1.44 mV (tt), 2.93 mV (ss_cold) and 0.17 mV (ff_hot) below 1.2 V,
+by the DAC current through the reset switch.
+
+Seven planted faults are caught: the op-amp without its nulling resistor (opamp_pm on the
 extracted core), both comparator coupling capacitors at twice their area (the model's
 zero-input code), a single-flop comparator synchroniser (logic bench), a DAC quad with one leg
 on the wrong drain (LVS of the ramp core), the row head exporting nb on its column bias port
-(row_kick: nb moved 5.8 mV at tt) and the reset conversion counting up (row logic bench).
+(row_kick), the reset conversion counting up (row logic bench) and the line driver's nulling
+resistor at 1.2 kOhm (line_ring).
 
 CI (`.ci/run` with an empty HOME and no other environment than the tool paths, in a fresh
-clone of commit 8fb5ccf, 2026-12-26, 8 cores) passed 275 unit tests, ended SIGNOFF PASS for
+clone of commit 8c53281, 2026-12-26, 8 cores) passed 310 unit tests, ended SIGNOFF PASS for
 `signoff/inuslope.toml`, `signoff/inuslope_array.toml` and `signoff/ramp_core.toml`, run side
-by side, and exited 0 in 1,689 s. Every figure of its three reports equals that of the CI run
-of commit e750ec0 (1,749 s).
+by side, and exited 0 in 1,090 s. `/usr/bin/time` around it read 7,777 s of user and 120 s of
+system time, 131.6 core-minutes against the budget of 150, about 66 minutes of wall time on
+two cores at best. `.ci/run` prints its own CPU time by bench and corner at its end, and
+`doc/run_times.rst` holds that table.
 
 The drawn core is shown in `doc/ramp_core_layout.png`. `signoff/pending` lists the parts not
-built yet (the gain modes, the row's double-sampled noise and the drawn column) and the whole
-row's run. The one row
-still missed is the stretch row input_noise, which gates nothing, and its three attempts are in
-`doc/design_failures.rst`. The runs at the crossings of the supply, temperature and passive
-ranges are in `doc/crossings.rst` (commit d401422), and the run times in
-`doc/run_times.rst`.
+built yet (the gain modes, the row's double-sampled noise, the row on real rails and the drawn
+column) and the whole row's run. The one row still missed is the stretch row input_noise, which
+gates nothing, and its three attempts are in `doc/design_failures.rst`. The runs at the
+crossings of the supply, temperature and passive ranges, for the single column's and the row's
+short benches, are in `doc/crossings.rst` (commit 3bb68d4). There the bias units of the row's
+head keep only 23 to 27 mV of saturation margin at the two 1.7 V crossings with low resistors,
+a case that the design failure notes list.
 
 ## Sign-off
 
@@ -170,15 +184,16 @@ control and every column from its crossing times.
 
 Draw the ramp core into `build/layout/ramp_core.gds` and write its merged extracted netlist
 (`make layout`), or plot it into `doc/ramp_core_layout.png` (`make layout-plot`). Run the
-shortest bench of each block at the crossings of the ranges, outside CI, and write
-`doc/crossings.rst` (`make crossings`).
+shortest bench of each block of the single column and of the row at the crossings of the
+ranges, outside CI, and write `doc/crossings.rst` (`make crossings`).
 
 Print the scatter of the trim procedure's slope estimate at 1, 4, 16 and 64 conversions an
 input, on a synthetic converter with 0.5 LSB rms of input noise, and the fewest conversions that
 keep 1.2 times its 3 sigma within 0.03% of slope (`python3 -m trim.scatter`).
 
 `make` alone builds the cosim libraries (`build/ctrl.so`, `build/row.so`) and the model. CI
-runs `.ci/run`, which installs the Python packages and runs `make test`.
+runs `.ci/run`, which installs the Python packages, runs `make test` and prints the run's CPU
+time by bench and corner (`doc/run_times.py`).
 
 | Folder | Contents |
 |---|---|
@@ -191,4 +206,4 @@ runs `.ci/run`, which installs the Python packages and runs `make test`.
 | signoff/ | configuration, copy of the locked limits, open items |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
 | layout/ | Magic script of the ramp core, and the finger merge of its extracted netlist |
-| doc/ | datasheet, design review, design failure notes, crossings, run times, plots and their scripts |
+| doc/ | datasheet, design review, design failure notes, crossings, run times and the sampler that measures them, plots and their scripts |
