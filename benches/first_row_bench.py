@@ -119,6 +119,11 @@ def row_results(figures):
     return results
 
 
+def worst_difference(results):
+    """Largest difference of a column's result between the two rows."""
+    return max(abs(a - b) for a, b in zip(results["first"], results["later"]))
+
+
 def main():
     corner = Corner()
     figures, _ = run(corner, "first_row", deck(corner))
@@ -126,8 +131,7 @@ def main():
     for name in ROWS:
         for column, value in enumerate(results[name]):
             print(f"{name}_result_{column}_lsb = {value:.4f}")
-    difference = max(abs(a - b) for a, b in zip(results["first"], results["later"]))
-    print(f"first_row_diff_lsb = {difference:.4f}")
+    print(f"first_row_diff_lsb = {worst_difference(results):.4f}")
     return 0
 
 
