@@ -736,7 +736,7 @@ commit 8c53281 (SIGNOFF PASS for ``signoff/inuslope_array.toml``).
      - at most 1
      - 0.066
      -
-     - 
+     -
    * - Move of nb under a bright row (uV)
      - at most 20
      - 12.0
