@@ -1,118 +1,478 @@
 Run times
 =========
 
-Wall times of the whole ``signoff run signoff/inuslope.toml`` on commit ea93da1, with the ramp
-core extracted, on the build machine's 8 cores with every bench and corner in one run. They are
-read from the first and last file that each run wrote in its folder, so a bench that shared the
-cores with others reads long. The mismatch rows run 20 trim samples at ss_cold and at ff_hot,
-30 comparator samples at tt and at ss_cold, and 20 spread samples at tt.
+CI must land on a machine of two cores within its 120 minutes, so the whole CI run is budgeted
+in CPU time: at most 150 core-minutes (9,000 s), user and system time counted by
+``/usr/bin/time`` around ``.ci/run``. The run samples its own processes: ``.ci/run`` starts
+``python3 doc/run_times.py sample`` beside ``make test``, which reads every process's CPU time
+from /proc once a second, and ``python3 doc/run_times.py table`` sums them by the run folder
+that signoff handed each process (its configuration, bench and corner), or for processes
+outside every run folder (the build, the layout, the unit tests) by command. A process that
+lives under a second may end unseen, so the table sums to a little less than the shell's count
+of the run's children, which ``.ci/run`` prints beside it.
+
+CPU by bench and corner
+-----------------------
+
+The table below is the CI run of commit 9f1a5e5, 2026-12-26: ``.ci/run`` in a fresh clone with
+an empty HOME, on the 8 cores of this machine, ``/usr/bin/time`` around it. It ended SIGNOFF
+PASS for the three configurations and exited 0 in 1,949 s of wall time. ``/usr/bin/time`` read
+14,009 s of user and 186 s of system time: 236.6 core-minutes, over the budget of 150.
+
+The benches of that run are those of commit 8c53281, whose CI run read 131.6 core-minutes
+(7,777 s user, 120 s system, 1,090 s of wall time) on the same machine earlier the same day;
+the later commits changed only tests and documents. The machine is a virtual one whose speed
+varies with its host's load: a fixed single-thread Python loop (30 million additions) took
+between 3.2 and 4.4 s at idle just after the later run, and the later run as a whole took
+1.8 times the CPU time of the earlier one. The budget is not met on such a host, and
+the row on real rails adds benches: ``signoff/pending`` holds the row ``ci_cpu`` until a run
+stays within 150 core-minutes.
+
+Each cell is the CPU seconds of one bench at one corner; a corner's "samples" column sums its
+mismatch samples, and "no corner" holds a planted fault's runs and signoff's own cell, DRC
+and LVS work.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Configuration
+     - Bench
      - tt
+     - tt samples
      - ss_cold
+     - ss_cold samples
      - ff_hot
-   * - convert (the model's characterisation, then five conversions at tt, one of them to
-       DONE, and four elsewhere, beside the check of the ramp at the chosen code)
-     - 193 s
-     - 113 s
-     - 113 s
-   * - model (characterisation, then about 14,500 model conversions)
-     - 121 s
-     - 126 s
-     - 121 s
-   * - flow (no corners)
-     - 159 s
+     - ff_hot samples
+     - no corner
+     - Sum
+   * - inuslope
+     - azloop
      -
      -
-   * - trim, nominal
-     - 65 s
-     - 69 s
-     - 65 s
-   * - trim, each of 20 mismatch samples (mean and longest)
+     - 1
      -
-     - 54 s, 66 s
-     - 54 s, 66 s
-   * - startup
-     - 17 s
-     - 17 s
-     - 16 s
-   * - comparator, each of 30 samples (mean)
-     - 5 s
-     - 5 s
      -
-   * - noise
-     - 4 s
-     - 5 s
-     - 4 s
+     -
+     -
+     - 1
+   * - inuslope
+     - comparator
+     - 8
+     - 265
+     - 7
+     - 259
+     - 7
+     -
+     -
+     - 546
+   * - inuslope
+     - convert
+     - 545
+     -
+     - 301
+     -
+     - 306
+     -
+     -
+     - 1152
+   * - inuslope
+     - flow
+     - 129
+     -
+     -
+     -
+     -
+     -
+     -
+     - 129
+   * - inuslope
+     - margins
+     -
+     -
+     - 3
+     -
+     -
+     -
+     -
+     - 3
+   * - inuslope
+     - model
+     - 182
+     -
+     - 180
+     -
+     - 177
+     -
+     -
+     - 539
+   * - inuslope
+     - noise
+     - 2
+     -
+     - 4
+     -
+     - 4
+     -
+     -
+     - 10
+   * - inuslope
+     - opamp
+     - 4
+     -
+     - 15
+     -
+     - 14
+     -
+     -
+     - 33
+   * - inuslope
+     - others, each under 1 s
+     - 1
+     -
+     -
+     -
+     -
+     -
+     -
+     - 1
+   * - inuslope
+     - planted fault coupling_caps_doubled
+     -
+     -
+     -
+     -
+     -
+     -
+     - 489
+     - 489
+   * - inuslope
+     - planted fault no_nulling_resistor
+     -
+     -
+     -
+     -
+     -
+     -
+     - 49
+     - 49
+   * - inuslope
+     - signoff's cells
+     -
+     -
+     -
+     -
+     -
+     -
+     - 32
+     - 32
+   * - inuslope
+     - spread
+     -
+     - 39
+     -
+     -
+     -
+     -
+     -
+     - 39
+   * - inuslope
+     - startup
+     - 52
+     -
+     - 51
+     -
+     - 51
+     -
+     -
+     - 154
+   * - inuslope
+     - trim
+     - 149
+     -
+     - 141
+     - 1188
+     - 145
+     - 1063
+     -
+     - 2686
+   * - inuslope_array
+     - array
+     - 1053
+     - 820
+     - 1038
+     - 840
+     - 1015
+     -
+     -
+     - 4766
+   * - inuslope_array
+     - bias_loops
+     - 8
+     -
+     - 7
+     -
+     - 6
+     -
+     -
+     - 21
+   * - inuslope_array
+     - crosstalk
+     - 482
+     -
+     - 464
+     -
+     - 416
+     -
+     -
+     - 1362
+   * - inuslope_array
+     - first_row
+     - 303
+     -
+     -
+     -
+     -
+     -
+     -
+     - 303
+   * - inuslope_array
+     - line
+     - 171
+     -
+     - 192
+     -
+     - 158
+     -
+     -
+     - 521
+   * - inuslope_array
+     - line_ring
+     - 68
+     -
+     - 69
+     -
+     - 72
+     -
+     -
+     - 210
+   * - inuslope_array
+     - planted fault columns_on_core_nb
+     -
+     -
+     -
+     -
+     -
+     -
+     - 109
+     - 109
+   * - inuslope_array
+     - planted fault driver_nulling_resistor_high
+     -
+     -
+     -
+     -
+     -
+     -
+     - 141
+     - 141
+   * - inuslope_array
+     - planted fault row_count_up_in_reset
+     -
+     -
+     -
+     -
+     -
+     -
+     - 33
+     - 33
+   * - inuslope_array
+     - row_kick
+     - 34
+     -
+     - 37
+     -
+     - 32
+     -
+     -
+     - 103
+   * - inuslope_array
+     - row_logic
+     - 34
+     -
+     -
+     -
+     -
+     -
+     -
+     - 34
+   * - inuslope_array
+     - row_startup
+     - 26
+     -
+     - 37
+     -
+     - 31
+     -
+     -
+     - 94
+   * - inuslope_array
+     - signoff's cells
+     -
+     -
+     -
+     -
+     -
+     -
+     - 29
+     - 29
+   * - ramp_core
+     - opamp
+     - 4
+     -
+     - 14
+     -
+     - 14
+     -
+     -
+     - 32
+   * - ramp_core
+     - planted fault quad_leg_wrong_drain
+     -
+     -
+     -
+     -
+     -
+     -
+     - 36
+     - 36
+   * - ramp_core
+     - signoff's cells
+     -
+     -
+     -
+     -
+     -
+     -
+     - 30
+     - 30
+   * - ramp_core
+     - signoff's drc
+     -
+     -
+     -
+     -
+     -
+     -
+     - 54
+     - 54
+   * - build and unit tests
+     - cc1plus
+     -
+     -
+     -
+     -
+     -
+     -
+     - 40
+     - 40
+   * - build and unit tests
+     - magicdnull
+     -
+     -
+     -
+     -
+     -
+     -
+     - 76
+     - 76
+   * - build and unit tests
+     - ngspice
+     -
+     -
+     -
+     -
+     -
+     -
+     - 4
+     - 4
+   * - build and unit tests
+     - others, each under 1 s
+     -
+     -
+     -
+     -
+     -
+     -
+     - 1
+     - 1
+   * - build and unit tests
+     - python3
+     -
+     -
+     -
+     -
+     -
+     -
+     - 85
+     - 85
+   * - build and unit tests
+     - yosys.bin
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2
+     - 2
 
-The longest bench at one corner is the convert bench at tt, 193 s against a budget of 4
-minutes, so idd_ua still comes from one whole conversion. The spec check took 551 s and the
-planted faults 115 s. ``signoff run signoff/ramp_core.toml`` on commit 0bb4389 took about 2
-minutes with three cores, its LVS fault 24 s of it. Before the DAC fingers were merged,
-Magic's extracted netlist took 322 s for one ramp at tt against 37 s now.
+Sum of the table: 13950 s (232.5 core-minutes).
+Measured by the shell around the run: 14196 s (236.6 core-minutes), 1.7% of it in processes too short to sample.
 
-The CI run of .ci/run in a fresh clone of commit ae8d715, with the build, the layout and its
-extraction, the unit tests and both sign-off runs, took 658 s against the aim of 30 minutes
-(881 s on commit a4e0950).
+Solver steps
+------------
 
-Row of columns
---------------
-
-Wall times of the benches of ``signoff run signoff/inuslope_array.toml`` in the CI run of
-commit 8fb5ccf, 2026-12-26, which ran it beside the other two configurations on 8 cores, so
-every figure reads long. At the nominal draw the array bench runs the model's characterisation
-from the line's ramp, then in parallel the ramp at the chosen code, a dark and a bright
-double-sampled row, and one bright column in a dark row. A mismatch sample, in which only the
-spread of crossing times is judged, takes its code from the DAC current and C_int and ends its
-two rows past their last crossing (from commit 65a8a91). In the CI run of commit e750ec0, before
-that change, a sample took up to 930 s; its figures were the same as in this run.
+The longest time step of each transient was set from a known-answer comparison of the figures
+that its rows judge, each at the step taken and at a shorter one, on this machine (schematic
+columns and driver, extracted ramp core):
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - tt
-     - ss_cold
-     - ff_hot
-   * - array, nominal
-     - 797 s
-     - 776 s
-     - 737 s
-   * - array, each of 4 mismatch samples (longest)
-     - 543 s
-     - 529 s
-     -
-   * - crosstalk (four rows to the last column's crossing)
-     - 208 s
-     - 197 s
-     - 185 s
-   * - line (loop gain, ten cases)
-     - 173 s
-     - 217 s
-     - 173 s
-   * - row_startup
-     - 179 s
-     - 214 s
-     - 222 s
-   * - row_kick
-     - 42 s
-     - 48 s
-     - 37 s
-   * - bias_loops
-     - 6 s
-     - 6 s
-     - 6 s
-   * - row_logic (no process corner bears on it, at 8 and 256 columns; longest of its three runs)
-     - 46 s
-     -
-     -
+   * - Bench and runs
+     - Step
+     - Figures at the step taken, against the shorter step
+   * - trim, mismatch samples (the core's ramp, 20 samples at ss_cold and at ff_hot)
+     - 2 ns
+     - every sample's slope error equal to 0.0001% against 0.5 ns: -0.2411 to 0.1682% at
+       ss_cold, -0.2542 to 0.2828% at ff_hot; -0.1634% at tt both ways
+   * - trim and characterisation, nominal
+     - 0.5 ns
+     - kept: at 2 ns the ramp's INL moved from 0.107 to 0.127 LSB
+   * - array, mismatch samples (rows read from crossing times)
+     - 2 ns
+     - FPN dark 0.0038 and 0.0041 LSB both ways; bright 0.2106 and 0.2135 LSB against 0.2105
+       and 0.2133 LSB at 0.5 ns
+   * - array, nominal rows
+     - 0.5 ns
+     - kept: a dark column's result 20.4947 LSB against 20.5062 at 1 ns and 20.529 at 2 ns;
+       bright 901.2284 against 901.2748 at 1 ns
+   * - first_row (difference of two rows)
+     - 2 ns
+     - 0.060 LSB against 0.059 LSB at 0.5 ns
+   * - crosstalk
+     - 0.5 ns
+     - kept: at 2 ns the figure fell from 0.045 to 0.015 LSB, since the longer step misses the
+       columns' kicks
+   * - row_startup (settling to 1 mV over 40 us)
+     - 20 ns
+     - 6.64 us at tt
+   * - line_ring (one column, a local quadratic over 40 ns)
+     - 0.2 ns
+     - 0.0028 LSB against 0.0027 LSB at 0.1 ns; the planted fault with the nulling resistor
+       high rings 0.56 LSB at ss_cold at 0.2 ns
 
-Alone on the 8 cores, ``signoff sim signoff/inuslope_array.toml array --corner tt --samples 0``
-took 250 s and 259 s (commits before e750ec0 with the same benches), against the budget of 8
-minutes for the array bench at one corner. A double-sampled row of the reduced row takes about
-100 s of one core with the control's clock from a digital oscillator, and took about 5 minutes
-with an analog clock source. The whole CI run, with the three configurations side by side, took
-1,689 s against the aim of 30 minutes (1,749 s at commit e750ec0).
+The baseline before these steps and the sampler, on main's commit b09f154 on this machine:
+10,398 s user and 143 s system, 175.7 core-minutes, 1,447 s of wall time on 8 cores; its
+largest parts were the array bench (about 4,455 s), the trim bench (2,614 s), crosstalk
+(796 s), convert (544 s) and the single column's start-up (283 s), by the same sampler.

@@ -139,11 +139,12 @@ on the wrong drain (LVS of the ramp core), the row head exporting nb on its colu
 resistor at 1.2 kOhm (line_ring).
 
 CI (`.ci/run` with an empty HOME and no other environment than the tool paths, in a fresh
-clone of commit 8c53281, 2026-12-26, 8 cores) passed 310 unit tests, ended SIGNOFF PASS for
+clone of commit 9f1a5e5, 2026-12-26, 8 cores) passed 317 unit tests, ended SIGNOFF PASS for
 `signoff/inuslope.toml`, `signoff/inuslope_array.toml` and `signoff/ramp_core.toml`, run side
-by side, and exited 0 in 1,090 s. `/usr/bin/time` around it read 7,777 s of user and 120 s of
-system time, 131.6 core-minutes against the budget of 150, about 66 minutes of wall time on
-two cores at best. `.ci/run` prints its own CPU time by bench and corner at its end, and
+by side, and exited 0 in 1,949 s. `/usr/bin/time` around it read 14,009 s of user and 186 s of
+system time, 236.6 core-minutes against the budget of 150: over it, on a host that ran the same
+benches (commit 8c53281) in 131.6 core-minutes earlier the same day, so `signoff/pending` holds
+the row `ci_cpu`. `.ci/run` prints its own CPU time by bench and corner at its end, and
 `doc/run_times.rst` holds that table.
 
 The drawn core is shown in `doc/ramp_core_layout.png`. `signoff/pending` lists the parts not
