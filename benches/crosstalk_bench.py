@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Crosstalk bench: the last column 1, 2 and 3 LSB above a flat scene, and alone.
+"""Crosstalk bench: columns 1, 2 and 3 LSB above a flat scene, against the same columns with
+the rest of the row quiet.
 
-In a flat scene every other column decides a cycle or a few before the last one, and their
-kicks on the shared line add. Alone, the others sit far below and decide long after it. Each
-row is double sampled on the reduced row at the nominal trim code and read from crossing times,
-so each run ends a few cycles after the last column's signal crossing.
+In a flat scene every other column decides a cycle or a few before the victims, and their
+kicks on the shared line and rails add. In the quiet reference the other columns are dark and
+decided some twenty cycles before the victims. The victims sit at the head end, mid-row and the
+far end, each at its own step above the scene. Each row is double sampled on the reduced row at
+the nominal trim code and read from crossing times, so each run ends a few cycles after the
+last victim's signal crossing.
 """
 
 import sys
@@ -15,37 +18,44 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import characterise, row  # noqa: E402
 from benches.spicerun import Corner, run_parallel  # noqa: E402
 
-VICTIM = row.REAL_COLUMNS - 1
-VICTIM_LSB = 42.5
-STEPS_LSB = (1, 2, 3)
-ALONE_OTHERS_LSB = 300.0
-# the last crossing, about the input, the pedestal and the comparator's delay into the ramp
-STOP_CYCLES = row.LEAD_CYCLES + VICTIM_LSB + 40
+SCENE_LSB = 39.5
+QUIET_LSB = 20.5
+# {victim column: its step above the scene, LSB}: mid-row, the far end, the head end
+VICTIMS = {10: 1, 15: 2, 5: 3}
+# the last crossing, about the highest victim, the pedestal and the comparator's delay into
+# the ramp
+STOP_CYCLES = row.LEAD_CYCLES + SCENE_LSB + max(VICTIMS.values()) + 40
 
 
 def crosstalk_deck(corner, name, others_lsb):
-    inputs = [others_lsb] * (row.REAL_COLUMNS - 1) + [VICTIM_LSB]
+    inputs = [others_lsb] * row.REAL_COLUMNS
+    for column, step in VICTIMS.items():
+        inputs[column] = SCENE_LSB + step
     stop = row.phase_edges()["ramp_s"] + STOP_CYCLES * row.CYCLE
     return row.row_deck(corner, f"row, {name}", characterise.NOMINAL_CODE, inputs, others_lsb,
-                        stop, [VICTIM])
+                        stop, sorted(VICTIMS))
+
+
+def shifts(flat, quiet):
+    """Each victim's result in the flat scene less its result in the quiet row, from
+    {column: crossing-time result} of each."""
+    return {column: flat[column] - quiet[column] for column in VICTIMS}
 
 
 def main():
     corner = Corner()
-    decks = {"alone": crosstalk_deck(corner, "last column alone", ALONE_OTHERS_LSB)}
-    for step in STEPS_LSB:
-        decks[f"flat_{step}"] = crosstalk_deck(corner, f"last column {step} LSB above a flat scene",
-                                               VICTIM_LSB - step)
+    decks = {"quiet": crosstalk_deck(corner, "victims with the rest of the row dark", QUIET_LSB),
+             "flat": crosstalk_deck(corner, "victims above a flat scene", SCENE_LSB)}
     results = run_parallel(corner, decks, len(decks))
-
-    alone = row.crossings(results["alone"][0], [VICTIM])[0]
-    print(f"alone_lsb = {alone:.4f}")
-    shifts = []
-    for step in STEPS_LSB:
-        shift = row.crossings(results[f"flat_{step}"][0], [VICTIM])[0] - alone
-        shifts.append(abs(shift))
-        print(f"shift_{step}_lsb = {shift:.4f}")
-    print(f"crosstalk_lsb = {max(shifts):.4f}")
+    victims = sorted(VICTIMS)
+    results = {name: dict(zip(victims, row.crossings(results[name][0], victims)))
+               for name in decks}
+    for column, value in results["quiet"].items():
+        print(f"quiet_{column}_lsb = {value:.4f}")
+    moved = shifts(results["flat"], results["quiet"])
+    for column, shift in moved.items():
+        print(f"shift_{VICTIMS[column]}_lsb = {shift:.4f}")
+    print(f"crosstalk_lsb = {max(abs(shift) for shift in moved.values()):.4f}")
     return 0
 
 

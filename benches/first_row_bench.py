@@ -3,7 +3,8 @@
 
 The reduced row powers up with the control in reset and the columns in auto-zero. START comes
 20 us after the supply reaches 90%, when the start-up row lets the first row begin, and is held,
-so two dark rows run back to back. Both are read from their crossing times.
+so two dark rows run back to back. Both are read from their crossing times. The row's far
+ground pin sits 3 mV above the head's, and the later row's shading is taken with it.
 """
 
 import sys
@@ -18,6 +19,9 @@ DARK_LSB = 20.5
 # START is sampled at the rising edge of 20.905 us and reaches the phase flops two edges later
 START_SAMPLE_INDEX = 2090
 ROWS = ("first", "later")
+# A chip's grid may leave a few millivolts between the row's two ground pins: the far end's
+# sits this far above the head's in this bench, and the later row's shading is printed with it.
+GROUND_OFFSET_V = 3e-3
 
 
 def row_edges():
@@ -54,23 +58,20 @@ def stop_time(edges):
 def deck(corner, code=characterise.NOMINAL_CODE):
     edges = row_edges()
     inputs = [DARK_LSB * row.LSB_V] * row.REAL_COLUMNS
-    lines = []
-    for supply in ("vdda", "vdda_line", "vdda_col"):
-        lines.append(f"V{supply} {supply} 0 pwl(0 0 1u {{vdd}})")
+    lines = row.rails("pwl(0 0 1u {vdd})", GROUND_OFFSET_V)
     lines += ["Iref vdda iref pwl(0 0 1u 10u)", "Rref_shunt vdda iref 1g",
               "Vref vref_src 0 pwl(0 0 1u 1.2)", "Rref vref_src vref 1k"]
     for bit in reversed(range(6)):
         lines.append(f"Rt{bit} {'vdda' if code >> bit & 1 else '0'} t{bit} 1k")
-    lines.append("Xhead vdda vdda_line 0 iref vref ramp_rst t5 t4 t3 t2 t1 t0 sum ramp ramp "
-                 "line0 nbc0 vrefc0 row_head")
+    lines += row.head()
     lines += row.fixture(inputs, DARK_LSB * row.LSB_V, input_waveform(edges))
 
     sample = row.FIRST_EDGE + START_SAMPLE_INDEX * row.CYCLE
     start_low = edges["later"]["hold_r"] + 1e-9
-    lines += row.logic(ROOT, range(row.REAL_COLUMNS), "pwl(0 0 2u 0 2.0001u {vddd})",
+    lines += row.logic(ROOT, row.control_columns(row.REAL_COLUMNS), "pwl(0 0 2u 0 2.0001u {vddd})",
                        f"pwl(0 0 {sample - 4e-9:.7g} 0 {sample - 3.9e-9:.7g} {{vddd}} "
                        f"{start_low:.7g} {{vddd}} {start_low + 100e-12:.7g} 0)",
-                       ["0"] * (row.REAL_COLUMNS - 1).bit_length())
+                       ["0"] * (row.CONTROL_COLUMNS - 1).bit_length())
     lines += [".csparam vhalf = {0.5*vddd}", ".csparam chalf = {0.5*vdd}",
               ".options method=gear reltol=1e-4 klu",
               row._wrapped(".save ", [f"cmp{column}" for column in range(row.REAL_COLUMNS)]
@@ -132,6 +133,8 @@ def main():
         for column, value in enumerate(results[name]):
             print(f"{name}_result_{column}_lsb = {value:.4f}")
     print(f"first_row_diff_lsb = {worst_difference(results):.4f}")
+    later = dict(enumerate(results["later"]))
+    print(f"shading_offset_lsb = {row.shading(later):.4f}")
     return 0
 
 

@@ -8,13 +8,17 @@ line driver loop gain by double injection, in the ramp, in auto-zero and in rese
 * large injection of one cannot reach the other. A gigaohm across c_int and a slow servo
 * current into the summing node set the dc level, both far below the crossover. In reset the
 * switch sets the level and the servo only trims it.
-.subckt copy vdda rst lvl drive ramp line nbc vrefc sum
+.subckt copy vdda vssa rst lvl drive ramp line nbc vrefc sum
 Iref vdda iref 10u
 Rref vdda iref 1g
 Vref vref_src 0 1.2
 Rref_src vref_src vref 1k
 * trim code 30
-Xhead vdda vdda 0 iref vref rst 0 vdda vdda vdda vdda 0 sum drive ramp line nbc vrefc row_head
+* the head and the driver, each through its meter
+Vm_head vdda vdda_head 0
+Vm_driver vdda vdda_driver 0
+Xhead vdda_head vdda_driver vssa iref vref rst 0 vdda vdda vdda vdda 0 sum drive ramp line nbc
++ vrefc row_head
 Rdc sum ramp 1g
 Gerr 0 sv ramp lvl 1u
 Csv sv 0 1
@@ -29,41 +33,59 @@ Vlvl lvl 0 1.2
 Vcol vcol 0 1.2
 
 * one column at the far end of the line
-Xh1 vdda rst lvl drive1 ramp1 line1_0 nbc1_0 vrefc1_0 sum1 copy
+Xh1 vdda1_0 vssa1_0 rst lvl drive1 ramp1 line1_0 nbc1_0 vrefc1_0 sum1
++ copy
+* its own vdda and vssa, fed at both ends through 0 V meters
+Vfeed1_head vdda vdda1_0 0
+Vfeed1_end vdda vdda1_8 0
+Vgnd1_head vssa1_0 0 0
+Vgnd1_end vssa1_8 0 0
 Vp1 ramp1 drive1 dc 0 ac 0
 Ip1 0 drive1 dc 0 ac 0
-Xs1_1 0 line1_0 line1_1 nbc1_0 nbc1_1 vrefc1_0 vrefc1_1 row_section
-Xs1_2 0 line1_1 line1_2 nbc1_1 nbc1_2 vrefc1_1 vrefc1_2 row_section
-Xs1_3 0 line1_2 line1_3 nbc1_2 nbc1_3 vrefc1_2 vrefc1_3 row_section
-Xs1_4 0 line1_3 line1_4 nbc1_3 nbc1_4 vrefc1_3 vrefc1_4 row_section
-Xs1_5 0 line1_4 line1_5 nbc1_4 nbc1_5 vrefc1_4 vrefc1_5 row_section
-Xs1_6 0 line1_5 line1_6 nbc1_5 nbc1_6 vrefc1_5 vrefc1_6 row_section
-Xs1_7 0 line1_6 line1_7 nbc1_6 nbc1_7 vrefc1_6 vrefc1_7 row_section
-Xs1_8 0 line1_7 line1_8 nbc1_7 nbc1_8 vrefc1_7 vrefc1_8 row_section
-Xcmp1 vdda 0 0 nbc1_8 vrefc1_8 vcol line1_8 az cmp1 comparator
+Xrow1 vdda1_0 vssa1_0 line1_0 nbc1_0 vrefc1_0 vdda1_1 vssa1_1
++ line1_1 nbc1_1 vrefc1_1 vdda1_2 vssa1_2 line1_2 nbc1_2 vrefc1_2
++ vdda1_3 vssa1_3 line1_3 nbc1_3 vrefc1_3 vdda1_4 vssa1_4 line1_4
++ nbc1_4 vrefc1_4 vdda1_5 vssa1_5 line1_5 nbc1_5 vrefc1_5 vdda1_6
++ vssa1_6 line1_6 nbc1_6 vrefc1_6 vdda1_7 vssa1_7 line1_7 nbc1_7
++ vrefc1_7 vdda1_8 vssa1_8 line1_8 nbc1_8 vrefc1_8 row_line
+Vm_cmp1 vdda1_8 vdda_cmp1 0
+Xcmp1 vdda_cmp1 vssa1_8 0 nbc1_8 vrefc1_8 vcol line1_8 az cmp1 comparator
 Ccmp1 cmp1 0 10f
 
 * 256 columns: 32 a section in scaled copies, 31 on the last beside one comparator
-Xh256 vdda rst lvl drive256 ramp256 line256_0 nbc256_0 vrefc256_0 sum256 copy
+Xh256 vdda256_0 vssa256_0 rst lvl drive256 ramp256 line256_0 nbc256_0 vrefc256_0 sum256
++ copy
+* its own vdda and vssa, fed at both ends through 0 V meters
+Vfeed256_head vdda vdda256_0 0
+Vfeed256_end vdda vdda256_8 0
+Vgnd256_head vssa256_0 0 0
+Vgnd256_end vssa256_8 0 0
 Vp256 ramp256 drive256 dc 0 ac 0
 Ip256 0 drive256 dc 0 ac 0
-Xs256_1 0 line256_0 line256_1 nbc256_0 nbc256_1 vrefc256_0 vrefc256_1 row_section
-Xs256_2 0 line256_1 line256_2 nbc256_1 nbc256_2 vrefc256_1 vrefc256_2 row_section
-Xs256_3 0 line256_2 line256_3 nbc256_2 nbc256_3 vrefc256_2 vrefc256_3 row_section
-Xs256_4 0 line256_3 line256_4 nbc256_3 nbc256_4 vrefc256_3 vrefc256_4 row_section
-Xs256_5 0 line256_4 line256_5 nbc256_4 nbc256_5 vrefc256_4 vrefc256_5 row_section
-Xs256_6 0 line256_5 line256_6 nbc256_5 nbc256_6 vrefc256_5 vrefc256_6 row_section
-Xs256_7 0 line256_6 line256_7 nbc256_6 nbc256_7 vrefc256_6 vrefc256_7 row_section
-Xs256_8 0 line256_7 line256_8 nbc256_7 nbc256_8 vrefc256_7 vrefc256_8 row_section
-Xc1 vdda 0 0 nbc256_1 vrefc256_1 vcol line256_1 az cmpc1 column_x32
-Xc2 vdda 0 0 nbc256_2 vrefc256_2 vcol line256_2 az cmpc2 column_x32
-Xc3 vdda 0 0 nbc256_3 vrefc256_3 vcol line256_3 az cmpc3 column_x32
-Xc4 vdda 0 0 nbc256_4 vrefc256_4 vcol line256_4 az cmpc4 column_x32
-Xc5 vdda 0 0 nbc256_5 vrefc256_5 vcol line256_5 az cmpc5 column_x32
-Xc6 vdda 0 0 nbc256_6 vrefc256_6 vcol line256_6 az cmpc6 column_x32
-Xc7 vdda 0 0 nbc256_7 vrefc256_7 vcol line256_7 az cmpc7 column_x32
-Xc8 vdda 0 0 nbc256_8 vrefc256_8 vcol line256_8 az cmpc8 column_x31
-Xcmp256 vdda 0 0 nbc256_8 vrefc256_8 vcol line256_8 az cmp256 comparator
+Xrow256 vdda256_0 vssa256_0 line256_0 nbc256_0 vrefc256_0 vdda256_1 vssa256_1
++ line256_1 nbc256_1 vrefc256_1 vdda256_2 vssa256_2 line256_2 nbc256_2 vrefc256_2
++ vdda256_3 vssa256_3 line256_3 nbc256_3 vrefc256_3 vdda256_4 vssa256_4 line256_4
++ nbc256_4 vrefc256_4 vdda256_5 vssa256_5 line256_5 nbc256_5 vrefc256_5 vdda256_6
++ vssa256_6 line256_6 nbc256_6 vrefc256_6 vdda256_7 vssa256_7 line256_7 nbc256_7
++ vrefc256_7 vdda256_8 vssa256_8 line256_8 nbc256_8 vrefc256_8 row_line
+Vm_c1 vdda256_1 vdda_c1 0
+Xc1 vdda_c1 vssa256_1 0 nbc256_1 vrefc256_1 vcol line256_1 az cmpc1 column_x32
+Vm_c2 vdda256_2 vdda_c2 0
+Xc2 vdda_c2 vssa256_2 0 nbc256_2 vrefc256_2 vcol line256_2 az cmpc2 column_x32
+Vm_c3 vdda256_3 vdda_c3 0
+Xc3 vdda_c3 vssa256_3 0 nbc256_3 vrefc256_3 vcol line256_3 az cmpc3 column_x32
+Vm_c4 vdda256_4 vdda_c4 0
+Xc4 vdda_c4 vssa256_4 0 nbc256_4 vrefc256_4 vcol line256_4 az cmpc4 column_x32
+Vm_c5 vdda256_5 vdda_c5 0
+Xc5 vdda_c5 vssa256_5 0 nbc256_5 vrefc256_5 vcol line256_5 az cmpc5 column_x32
+Vm_c6 vdda256_6 vdda_c6 0
+Xc6 vdda_c6 vssa256_6 0 nbc256_6 vrefc256_6 vcol line256_6 az cmpc6 column_x32
+Vm_c7 vdda256_7 vdda_c7 0
+Xc7 vdda_c7 vssa256_7 0 nbc256_7 vrefc256_7 vcol line256_7 az cmpc7 column_x32
+Vm_c8 vdda256_8 vdda_c8 0
+Xc8 vdda_c8 vssa256_8 0 nbc256_8 vrefc256_8 vcol line256_8 az cmpc8 column_x31
+Vm_cmp256 vdda256_8 vdda_cmp256 0
+Xcmp256 vdda_cmp256 vssa256_8 0 nbc256_8 vrefc256_8 vcol line256_8 az cmp256 comparator
 Ccmp256 cmp256 0 10f
 
 .nodeset v(sum1)=1.2 v(ramp1)=1.2 v(drive1)=1.2 v(sum256)=1.2 v(ramp256)=1.2 v(drive256)=1.2

@@ -25,22 +25,29 @@ Vrst rst_src 0 pwl(0 {vddd} 0.96u {vddd} 0.9601u 0 1.68u 0 1.6801u {vddd} 2.04u 
 Rrst rst_src rst 100
 Crst rst 0 20f
 
-Xhead vdda vdda 0 iref vref rst t5 t4 t3 t2 t1 t0 sum ramp ramp line0 nbc0 vrefc0 row_head
-Xs1 0 line0 line1 nbc0 nbc1 vrefc0 vrefc1 row_section
-Xs2 0 line1 line2 nbc1 nbc2 vrefc1 vrefc2 row_section
-Xs3 0 line2 line3 nbc2 nbc3 vrefc2 vrefc3 row_section
-Xs4 0 line3 line4 nbc3 nbc4 vrefc3 vrefc4 row_section
-Xs5 0 line4 line5 nbc4 nbc5 vrefc4 vrefc5 row_section
-Xs6 0 line5 line6 nbc5 nbc6 vrefc5 vrefc6 row_section
-Xs7 0 line6 line7 nbc6 nbc7 vrefc6 vrefc7 row_section
-Xs8 0 line7 line8 nbc7 nbc8 vrefc7 vrefc8 row_section
+* the head and the driver, each through its meter
+Vm_head vdda0 vdda_head 0
+Vm_driver vdda0 vdda_driver 0
+Xhead vdda_head vdda_driver vssa0 iref vref rst t5 t4 t3 t2 t1 t0 sum ramp ramp line0 nbc0 vrefc0
++ row_head
+* one vdda and one vssa for the row, fed at both ends through 0 V meters
+Vfeed_head vdda vdda0 0
+Vfeed_end vdda vdda8 0
+Vgnd_head vssa0 0 0
+Vgnd_end vssa8 0 0
+Xrow vdda0 vssa0 line0 nbc0 vrefc0 vdda1 vssa1 line1 nbc1 vrefc1
++ vdda2 vssa2 line2 nbc2 vrefc2 vdda3 vssa3 line3 nbc3 vrefc3
++ vdda4 vssa4 line4 nbc4 vrefc4 vdda5 vssa5 line5 nbc5 vrefc5
++ vdda6 vssa6 line6 nbc6 vrefc6 vdda7 vssa7 line7 nbc7 vrefc7
++ vdda8 vssa8 line8 nbc8 vrefc8 row_line
 
 * one column at the far end; its input falls by 900 LSB in the hold before the signal ramp, so
 * it decides only in the reset conversion
 Vin vin_src 0 pwl(0 1.2 1.73u 1.2 1.7301u 0.496875)
 Rin vin_src vin 5k
 Cin vin 0 1p
-Xcol vdda 0 iref nbc8 vrefc8 vin line8 az cmp comparator
+Vm_col vdda8 vdda_col 0
+Xcol vdda_col vssa8 iref nbc8 vrefc8 vin line8 az cmp comparator
 Ccmp cmp 0 10f
 
 .options method=gear reltol=1e-4

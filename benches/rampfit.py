@@ -126,15 +126,30 @@ def model_terms(time, ramp, rst, points=33, window=COLUMN):
     }
 
 
-def ramp_figures(time, ramp, rst, window=COLUMN):
+def ramp_figures(time, ramp, rst, window=COLUMN, reset=True, edges=None):
+    """Slope, INL and the release error of the first ramp in the waveform, and with `reset`
+    its reset error, read `window.settle` after it closes.
+
+    The INL is the largest distance from the best-fit line over every graded point, or with
+    `edges` (the count's clock edges, in s) over the ramp at those edges inside the graded
+    span: the level that each code of the count sees."""
     release, close, reset_level, graded, intercept, slope = _fit(time, ramp, rst, window)
     line = lambda t: intercept + slope * t
 
-    inl = max(abs(v - line(t)) for t, v in graded) / LSB_V
+    if edges is None:
+        inl = max(abs(v - line(t)) for t, v in graded) / LSB_V
+    else:
+        first, last = graded[0][0], graded[-1][0]
+        at = [t for t in edges if first <= t <= last]
+        if len(at) < 10:
+            raise RampError(f"only {len(at)} clock edges in the graded span")
+        inl = max(abs(sample(time, ramp, t) - line(t)) for t in at) / LSB_V
 
     at = release + window.start
     release_error = abs(sample(time, ramp, at) - line(at)) / LSB_V
 
+    if not reset:
+        return {"slope_vus": -slope * 1e-6, "inl_lsb": inl, "release_lsb": release_error}
     settled = sample(time, ramp, close + window.settle)
     reset_error = abs(settled - reset_level) / LSB_V
 

@@ -19,15 +19,21 @@ Rt0 0 t0 1k
 Vrst rst_src 0 pwl(0 {vdd} 1.04u {vdd} 1.0401u 0)
 Rrst rst_src rst 1k
 
-Xhead vdda vdda 0 iref vref rst t5 t4 t3 t2 t1 t0 sum ramp ramp line0 nbc0 vrefc0 row_head
-Xs1 0 line0 line1 nbc0 nbc1 vrefc0 vrefc1 row_section
-Xs2 0 line1 line2 nbc1 nbc2 vrefc1 vrefc2 row_section
-Xs3 0 line2 line3 nbc2 nbc3 vrefc2 vrefc3 row_section
-Xs4 0 line3 line4 nbc3 nbc4 vrefc3 vrefc4 row_section
-Xs5 0 line4 line5 nbc4 nbc5 vrefc4 vrefc5 row_section
-Xs6 0 line5 line6 nbc5 nbc6 vrefc5 vrefc6 row_section
-Xs7 0 line6 line7 nbc6 nbc7 vrefc6 vrefc7 row_section
-Xs8 0 line7 line8 nbc7 nbc8 vrefc7 vrefc8 row_section
+* the head and the driver, each through its meter
+Vm_head vdda0 vdda_head 0
+Vm_driver vdda0 vdda_driver 0
+Xhead vdda_head vdda_driver vssa0 iref vref rst t5 t4 t3 t2 t1 t0 sum ramp ramp line0 nbc0 vrefc0
++ row_head
+* one vdda and one vssa for the row, fed at both ends through 0 V meters
+Vfeed_head vdda vdda0 0
+Vfeed_end vdda vdda8 0
+Vgnd_head vssa0 0 0
+Vgnd_end vssa8 0 0
+Xrow vdda0 vssa0 line0 nbc0 vrefc0 vdda1 vssa1 line1 nbc1 vrefc1
++ vdda2 vssa2 line2 nbc2 vrefc2 vdda3 vssa3 line3 nbc3 vrefc3
++ vdda4 vssa4 line4 nbc4 vrefc4 vdda5 vssa5 line5 nbc5 vrefc5
++ vdda6 vssa6 line6 nbc6 vrefc6 vdda7 vssa7 line7 nbc7 vrefc7
++ vdda8 vssa8 line8 nbc8 vrefc8 row_line
 
 * a bright row: auto-zero until 1 us, then the copies' inputs fall past full scale in the
 * 40 ns hold, so the ramp never reaches them, and the ramp runs for 2 us. The comparator
@@ -40,15 +46,24 @@ Csignal signal 0 256p
 Vquiet quiet_src 0 1.2
 Rquiet quiet_src quiet 5k
 Cquiet quiet 0 1p
-Xc1 vdda 0 iref nbc1 vrefc1 signal line1 az cmpx1 column_x32
-Xc2 vdda 0 iref nbc2 vrefc2 signal line2 az cmpx2 column_x32
-Xc3 vdda 0 iref nbc3 vrefc3 signal line3 az cmpx3 column_x32
-Xc4 vdda 0 iref nbc4 vrefc4 signal line4 az cmpx4 column_x32
-Xc5 vdda 0 iref nbc5 vrefc5 signal line5 az cmpx5 column_x32
-Xc6 vdda 0 iref nbc6 vrefc6 signal line6 az cmpx6 column_x32
-Xc7 vdda 0 iref nbc7 vrefc7 signal line7 az cmpx7 column_x32
-Xc8 vdda 0 iref nbc8 vrefc8 signal line8 az cmpx8 column_x31
-Xquiet vdda 0 iref nbc8 vrefc8 quiet line8 az cmpq comparator
+Vm_c1 vdda1 vdda_c1 0
+Xc1 vdda_c1 vssa1 iref nbc1 vrefc1 signal line1 az cmpx1 column_x32
+Vm_c2 vdda2 vdda_c2 0
+Xc2 vdda_c2 vssa2 iref nbc2 vrefc2 signal line2 az cmpx2 column_x32
+Vm_c3 vdda3 vdda_c3 0
+Xc3 vdda_c3 vssa3 iref nbc3 vrefc3 signal line3 az cmpx3 column_x32
+Vm_c4 vdda4 vdda_c4 0
+Xc4 vdda_c4 vssa4 iref nbc4 vrefc4 signal line4 az cmpx4 column_x32
+Vm_c5 vdda5 vdda_c5 0
+Xc5 vdda_c5 vssa5 iref nbc5 vrefc5 signal line5 az cmpx5 column_x32
+Vm_c6 vdda6 vdda_c6 0
+Xc6 vdda_c6 vssa6 iref nbc6 vrefc6 signal line6 az cmpx6 column_x32
+Vm_c7 vdda7 vdda_c7 0
+Xc7 vdda_c7 vssa7 iref nbc7 vrefc7 signal line7 az cmpx7 column_x32
+Vm_c8 vdda8 vdda_c8 0
+Xc8 vdda_c8 vssa8 iref nbc8 vrefc8 signal line8 az cmpx8 column_x31
+Vm_quiet vdda8 vdda_quiet 0
+Xquiet vdda_quiet vssa8 iref nbc8 vrefc8 quiet line8 az cmpq comparator
 Cq cmpq 0 10f
 
 .options method=gear reltol=1e-4 klu
@@ -57,6 +72,23 @@ Cq cmpq 0 10f
 .save v(nbc8) v(cmpx8) @m.xhead.xbias.xmr1.msky130_fd_pr__nfet_01v8[vgs]
 .save @m.xquiet.xcore.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xquiet.xcore.xmt2.msky130_fd_pr__nfet_01v8[id]
 .save @m.xquiet.xcore.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xquiet.xcore.xmt4.msky130_fd_pr__nfet_01v8[id]
+* each section's tails, for their current along the rails
+.save @m.xc1.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xc1.xmt2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc1.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xc1.xmt4.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc2.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xc2.xmt2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc2.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xc2.xmt4.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc3.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xc3.xmt2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc3.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xc3.xmt4.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc4.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xc4.xmt2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc4.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xc4.xmt4.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc5.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xc5.xmt2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc5.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xc5.xmt4.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc6.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xc6.xmt2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc6.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xc6.xmt4.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc7.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xc7.xmt2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc7.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xc7.xmt4.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc8.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xc8.xmt2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xc8.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xc8.xmt4.msky130_fd_pr__nfet_01v8[id]
 
 .control
 tran 1n 3.04u
@@ -122,6 +154,96 @@ if fails eq 0
   echo nbc_kick_mv = $&nbc_kick_mv
   echo nb_kick_uv = $&nb_kick_uv
   echo tail_change_pct = $&tail_change_pct
+end
+
+* tail current along the row: each section's copy against the first section's, a column
+* at a time, in auto-zero and late in the bright ramp
+let tail_spread_pct = -1
+let tail_fails = 0
+foreach at 0.99u 3u
+  let tail1 = (@m.xc1.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xc1.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xc1.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xc1.xmt4.msky130_fd_pr__nfet_01v8[id]) / 32
+  let at1 = -1
+  meas tran at1 find tail1 at=$at
+  if at1 le 0
+    let tail_fails = tail_fails + 1
+  end
+  let tail2 = (@m.xc2.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xc2.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xc2.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xc2.xmt4.msky130_fd_pr__nfet_01v8[id]) / 32
+  let at2 = -1
+  meas tran at2 find tail2 at=$at
+  if at2 le 0
+    let tail_fails = tail_fails + 1
+  end
+  let tail3 = (@m.xc3.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xc3.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xc3.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xc3.xmt4.msky130_fd_pr__nfet_01v8[id]) / 32
+  let at3 = -1
+  meas tran at3 find tail3 at=$at
+  if at3 le 0
+    let tail_fails = tail_fails + 1
+  end
+  let tail4 = (@m.xc4.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xc4.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xc4.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xc4.xmt4.msky130_fd_pr__nfet_01v8[id]) / 32
+  let at4 = -1
+  meas tran at4 find tail4 at=$at
+  if at4 le 0
+    let tail_fails = tail_fails + 1
+  end
+  let tail5 = (@m.xc5.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xc5.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xc5.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xc5.xmt4.msky130_fd_pr__nfet_01v8[id]) / 32
+  let at5 = -1
+  meas tran at5 find tail5 at=$at
+  if at5 le 0
+    let tail_fails = tail_fails + 1
+  end
+  let tail6 = (@m.xc6.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xc6.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xc6.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xc6.xmt4.msky130_fd_pr__nfet_01v8[id]) / 32
+  let at6 = -1
+  meas tran at6 find tail6 at=$at
+  if at6 le 0
+    let tail_fails = tail_fails + 1
+  end
+  let tail7 = (@m.xc7.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xc7.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xc7.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xc7.xmt4.msky130_fd_pr__nfet_01v8[id]) / 32
+  let at7 = -1
+  meas tran at7 find tail7 at=$at
+  if at7 le 0
+    let tail_fails = tail_fails + 1
+  end
+  let tail8 = (@m.xc8.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xc8.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xc8.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xc8.xmt4.msky130_fd_pr__nfet_01v8[id]) / 31
+  let at8 = -1
+  meas tran at8 find tail8 at=$at
+  if at8 le 0
+    let tail_fails = tail_fails + 1
+  end
+  if tail_fails eq 0
+    let change = abs(100 * (at2 / at1 - 1))
+    if change gt tail_spread_pct
+      let tail_spread_pct = change
+    end
+    let change = abs(100 * (at3 / at1 - 1))
+    if change gt tail_spread_pct
+      let tail_spread_pct = change
+    end
+    let change = abs(100 * (at4 / at1 - 1))
+    if change gt tail_spread_pct
+      let tail_spread_pct = change
+    end
+    let change = abs(100 * (at5 / at1 - 1))
+    if change gt tail_spread_pct
+      let tail_spread_pct = change
+    end
+    let change = abs(100 * (at6 / at1 - 1))
+    if change gt tail_spread_pct
+      let tail_spread_pct = change
+    end
+    let change = abs(100 * (at7 / at1 - 1))
+    if change gt tail_spread_pct
+      let tail_spread_pct = change
+    end
+    let change = abs(100 * (at8 / at1 - 1))
+    if change gt tail_spread_pct
+      let tail_spread_pct = change
+    end
+  end
+end
+if tail_fails eq 0
+  echo tail_spread_pct = $&tail_spread_pct
+else
+  echo a tail current measure failed
 end
 .endc
 .end

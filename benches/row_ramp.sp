@@ -18,9 +18,12 @@
 .param t_close = {960n + 10320n}
 .param t_next = {t_close + 20n}
 
+* one vdda and one vssa, fed at both ends of the row through 0 V meters
 Vdda vdda 0 {vdd}
-Vdda_line vdda_line 0 {vdd}
-Vdda_col vdda_col 0 {vdd}
+Vfeed_head vdda vdda0 0
+Vfeed_end vdda vdda8 0
+Vgnd_head vssa0 0 0
+Vgnd_end vssa8 0 0
 Iref vdda iref 10u
 Rref vdda iref 1g
 Vref vref_src 0 1.2
@@ -45,34 +48,42 @@ Vaz azs 0 pwl(0 {vdd} {t_az + 640n} {vdd} {t_az + 640.1n} 0
 + {t_next} 0 {t_next + 100p} {vdd} {t_next + 640n} {vdd} {t_next + 640.1n} 0)
 Raz azs az 1k
 
-Xhead vdda vdda_line 0 iref vref rst t5 t4 t3 t2 t1 t0 sum drive ramp line0 nbc0 vrefc0 row_head
+Vm_head vdda0 vdda_head 0
+Vm_driver vdda0 vdda_driver 0
+Xhead vdda_head vdda_driver vssa0 iref vref rst t5 t4 t3 t2 t1 t0 sum drive ramp line0 nbc0 vrefc0
++ row_head
 * the array top's join of the driver's output to the core's ramp pin; it carries the dac current
 * in reset
 Vjoin drive ramp 0
 
-* line sections; every section's 32 columns are one scaled copy of the column, whose input
+* the row's wiring; every section's 32 columns are one scaled copy of the column, whose input
 * steps after auto-zero to 0.85 V below the reset level, past full scale, so no column
 * crosses, and returns to the reset level for the next row, where it steps again
-Xs1 0 line0 line1 nbc0 nbc1 vrefc0 vrefc1 row_section
-Xs2 0 line1 line2 nbc1 nbc2 vrefc1 vrefc2 row_section
-Xs3 0 line2 line3 nbc2 nbc3 vrefc2 vrefc3 row_section
-Xs4 0 line3 line4 nbc3 nbc4 vrefc3 vrefc4 row_section
-Xs5 0 line4 line5 nbc4 nbc5 vrefc4 vrefc5 row_section
-Xs6 0 line5 line6 nbc5 nbc6 vrefc5 vrefc6 row_section
-Xs7 0 line6 line7 nbc6 nbc7 vrefc6 vrefc7 row_section
-Xs8 0 line7 line8 nbc7 nbc8 vrefc7 vrefc8 row_section
+Xrow vdda0 vssa0 line0 nbc0 vrefc0 vdda1 vssa1 line1 nbc1 vrefc1
++ vdda2 vssa2 line2 nbc2 vrefc2 vdda3 vssa3 line3 nbc3 vrefc3
++ vdda4 vssa4 line4 nbc4 vrefc4 vdda5 vssa5 line5 nbc5 vrefc5
++ vdda6 vssa6 line6 nbc6 vrefc6 vdda7 vssa7 line7 nbc7 vrefc7
++ vdda8 vssa8 line8 nbc8 vrefc8 row_line
 Vcols vcols_src 0 pwl(0 1.2 {t_az + 680n} 1.2 {t_az + 680.1n} 0.35 {t_close} 0.35
 + {t_close + 0.1n} 1.2 {t_next + 680n} 1.2 {t_next + 680.1n} 0.35)
 Rcols vcols_src vcols 20
 Ccols vcols 0 256p
-Xc1 vdda_col 0 iref nbc1 vrefc1 vcols line1 az cmpx1 column_x32
-Xc2 vdda_col 0 iref nbc2 vrefc2 vcols line2 az cmpx2 column_x32
-Xc3 vdda_col 0 iref nbc3 vrefc3 vcols line3 az cmpx3 column_x32
-Xc4 vdda_col 0 iref nbc4 vrefc4 vcols line4 az cmpx4 column_x32
-Xc5 vdda_col 0 iref nbc5 vrefc5 vcols line5 az cmpx5 column_x32
-Xc6 vdda_col 0 iref nbc6 vrefc6 vcols line6 az cmpx6 column_x32
-Xc7 vdda_col 0 iref nbc7 vrefc7 vcols line7 az cmpx7 column_x32
-Xc8 vdda_col 0 iref nbc8 vrefc8 vcols line8 az cmpx8 column_x32
+Vm_c1 vdda1 vdda_c1 0
+Xc1 vdda_c1 vssa1 iref nbc1 vrefc1 vcols line1 az cmpx1 column_x32
+Vm_c2 vdda2 vdda_c2 0
+Xc2 vdda_c2 vssa2 iref nbc2 vrefc2 vcols line2 az cmpx2 column_x32
+Vm_c3 vdda3 vdda_c3 0
+Xc3 vdda_c3 vssa3 iref nbc3 vrefc3 vcols line3 az cmpx3 column_x32
+Vm_c4 vdda4 vdda_c4 0
+Xc4 vdda_c4 vssa4 iref nbc4 vrefc4 vcols line4 az cmpx4 column_x32
+Vm_c5 vdda5 vdda_c5 0
+Xc5 vdda_c5 vssa5 iref nbc5 vrefc5 vcols line5 az cmpx5 column_x32
+Vm_c6 vdda6 vdda_c6 0
+Xc6 vdda_c6 vssa6 iref nbc6 vrefc6 vcols line6 az cmpx6 column_x32
+Vm_c7 vdda7 vdda_c7 0
+Xc7 vdda_c7 vssa7 iref nbc7 vrefc7 vcols line7 az cmpx7 column_x32
+Vm_c8 vdda8 vdda_c8 0
+Xc8 vdda_c8 vssa8 iref nbc8 vrefc8 vcols line8 az cmpx8 column_x32
 
 .ic v(ramp)=1.2 v(sum)=1.2 v(line0)=1.2 v(line8)=1.2
 .csparam t_stop = {t_next + 1000n}

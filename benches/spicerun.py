@@ -66,10 +66,11 @@ def deck_text(corner, title, body, levels=()):
     return "\n".join(lines)
 
 
-def run(corner, name, text, printed=True):
+def run(corner, name, text, printed=True, limit=RUN_LIMIT_SECONDS):
     """Run one deck in its own folder under the bench's folder; return its printed figures.
 
     A deck that only writes data files passes printed=False and gets whatever it printed.
+    A run past `limit` seconds fails.
     """
     folder = corner.directory / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -77,9 +78,9 @@ def run(corner, name, text, printed=True):
     (folder / "run.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=RUN_LIMIT_SECONDS)
+                              text=True, timeout=limit)
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"{name}: ngspice ran past {RUN_LIMIT_SECONDS} s") from None
+        raise SpiceError(f"{name}: ngspice ran past {limit} s") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0:

@@ -28,21 +28,25 @@ def test_rows_back_to_back_as_with_start_held():
 
 
 def test_results_of_both_rows():
-    results = first_row_bench.row_results(figures([20.5, 21.0] + [20.25] * 6,
-                                                  [20.25, 21.5] + [20.0] * 6))
+    rest = row.REAL_COLUMNS - 2
+    results = first_row_bench.row_results(figures([20.5, 21.0] + [20.25] * rest,
+                                                  [20.25, 21.5] + [20.0] * rest))
     assert results["first"][:3] == pytest.approx([20.5, 21.0, 20.25])
     assert results["later"][:3] == pytest.approx([20.25, 21.5, 20.0])
 
 
-@pytest.mark.parametrize("first, later", [([20.5] * 8, [20.5] * 7 + [19.25]),
-                                          ([20.5] * 7 + [19.25], [20.5] * 8)])
+N = row.REAL_COLUMNS
+
+
+@pytest.mark.parametrize("first, later", [([20.5] * N, [20.5] * (N - 1) + [19.25]),
+                                          ([20.5] * (N - 1) + [19.25], [20.5] * N)])
 def test_worst_column_either_way(first, later):
     results = first_row_bench.row_results(figures(first, later))
     assert first_row_bench.worst_difference(results) == pytest.approx(1.25)
 
 
 def test_missing_crossing_of_the_later_row_fails():
-    printed = figures([20.5] * 8, [20.5] * 8)
+    printed = figures([20.5] * N, [20.5] * N)
     del printed["later_cross_s_5_ns"]
     with pytest.raises(SpiceError, match="column 5"):
         first_row_bench.row_results(printed)

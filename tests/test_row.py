@@ -26,6 +26,7 @@ def figures_of(crossings, codes, under=0, over=0, valid=1):
 
 CROSSINGS = [(20.0 + 0.1 * k, 40.5 + 0.3 * k) for k in range(row.REAL_COLUMNS)]
 CODES = [20 + (k > 3) for k in range(row.REAL_COLUMNS)]
+READ = row.control_columns(row.REAL_COLUMNS)
 
 
 # readout words and results
@@ -110,8 +111,8 @@ def known_row(crossings, codes, valid_at):
                      f"{EDGES['mid'] + 0.2e-9:.6g} 0 {rise_s:.6g} 0 {rise_s + 0.2e-9:.6g} {{vdd}})")
     # the readout pins step to each column's word half a cycle before it is read
     pins = {f"d{bit}": [(code >> bit) & 1 for code in codes] for bit in range(row.RESULT_BITS)}
-    pins["dout_under"] = [0, 1] + [0] * (row.REAL_COLUMNS - 2)
-    pins["dout_over"] = [0] * (row.REAL_COLUMNS - 1) + [1]
+    pins["dout_under"] = [0, 1] + [0] * (row.CONTROL_COLUMNS - 2)
+    pins["dout_over"] = [0] * (row.CONTROL_COLUMNS - 1) + [1]
     for pin, levels in pins.items():
         points = ["0 0"]
         for column, level in enumerate(levels):
@@ -119,8 +120,9 @@ def known_row(crossings, codes, valid_at):
             points += [f"{at:.6g} {vdd if column and levels[column - 1] else 0}",
                        f"{at + 0.1e-9:.6g} {vdd if level else 0}"]
         lines.append(f"V{pin} {pin} 0 pwl({' '.join(points)})")
-    for supply in ("vdda", "vdda_line", "vdda_col"):
-        lines += [f"V{supply[1:]} {supply} 0 {{vdd}}", f"R{supply} {supply} 0 18k"]
+    # a supply of 100 uA through a meter, and one that draws none
+    lines += ["Vsupply supply 0 {vdd}", "Vm_load supply load 0", "Rload load 0 18k",
+              "Vm_idle supply idle 0", "Ridle idle supply 1k"]
     lines += [".csparam vhalf = {0.5*vddd}", ".csparam chalf = {0.5*vdd}"]
     return "\n".join(lines)
 
@@ -132,7 +134,8 @@ def run_known(tmp_path, crossings, codes, valid_at=EDGES["done"] + 1e-9):
                      "SIGNOFF_HEADER": str(tmp_path / "supply.sp"),
                      "SIGNOFF_NETLIST": str(tmp_path / "empty.sp"),
                      "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
-    body = known_row(crossings, codes, valid_at) + "\n" + "\n".join(row._control(EDGES))
+    body = known_row(crossings, codes, valid_at) + "\n" + "\n".join(
+        row._control(EDGES, read=READ, meter_names=["vm_load", "vm_idle"]))
     figures, _ = run(corner, "row", deck_text(corner, "known row", body))
     return figures
 
@@ -140,26 +143,29 @@ def run_known(tmp_path, crossings, codes, valid_at=EDGES["done"] + 1e-9):
 def test_deck_measures_known_row(tmp_path):
     codes = [20, -6, 1023, 0, 5, 700, -63, 21]
     figures = run_known(tmp_path, CROSSINGS, codes)
-    results = row.row_results(figures)
+    results = row.row_results(figures, READ)
     assert [r["crossing"] for r in results] == pytest.approx(
-        [s - r for r, s in CROSSINGS], abs=0.01)
+        [s - r for r, s in CROSSINGS[READ.start:]], abs=0.01)
     assert [r["code"] for r in results] == codes
     assert [r["under"] for r in results] == [0, 1, 0, 0, 0, 0, 0, 0]
     assert [r["over"] for r in results] == [0, 0, 0, 0, 0, 0, 0, 1]
-    assert figures["vdda_ua"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["vm_load_ua"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["vm_idle_ua"] == pytest.approx(0.0, abs=1e-3)
+    # the columns that the control does not read give crossings only
+    assert "dout_0" not in figures and "cross_s_0_ns" in figures
 
 
 def test_deck_measures_late_valid(tmp_path):
-    figures = run_known(tmp_path, CROSSINGS, CODES, valid_at=EDGES["end"])
+    figures = run_known(tmp_path, CROSSINGS, CODES[:row.CONTROL_COLUMNS], valid_at=EDGES["end"])
     with pytest.raises(SpiceError, match="valid"):
-        row.row_results(figures)
+        row.row_results(figures, READ)
 
 
 def test_deck_measures_no_reset_crossing(tmp_path):
     crossings = list(CROSSINGS)
     crossings[2] = (-5.0, 40.0)
     with pytest.raises(SpiceError, match="t_cross"):
-        run_known(tmp_path, crossings, CODES)
+        run_known(tmp_path, crossings, CODES[:row.CONTROL_COLUMNS])
     printed = parse_figures((tmp_path / "row" / "run.log").read_text(), required=False)
     assert "cross_s_2_ns" in printed and "cross_r_2_ns" not in printed
 
@@ -198,12 +204,87 @@ def test_whole_row_instance():
     body = row.deck(29, [20.5 * row.LSB_V] * row.COLUMNS, 0.0, "/project")
     instance = body[body.index("Xarray"):].split("inuslope_array")[0]
     words = instance.replace("\n+", " ").split()
-    assert words[:13] == ["Xarray", "vdda", "0", "iref", "vref", "t5", "t4", "t3", "t2", "t1",
-                          "t0", "az", "ramp_rst"]
-    assert words[13:16] == ["ramp", "vin0", "vin1"] and words[-1] == "cmp255"
-    assert len(words) == 14 + 2 * row.COLUMNS
+    assert words[:16] == ["Xarray", "vdda0", "vssa0", "vdda8", "vssa8", "iref", "vref", "t5",
+                          "t4", "t3", "t2", "t1", "t0", "az", "ramp_rst", "ramp"]
+    assert words[16:18] == ["vin0", "vin1"] and words[-1] == "cmp255"
+    assert len(words) == 16 + 2 * row.COLUMNS
+    # one supply, fed at both ends, metered there
+    assert "Vfeed_head vdda vdda0 0" in body and "Vfeed_end vdda vdda8 0" in body
     assert '"/project/build/row"' in body
     control = body[body.index("Actrl"):body.index("row\n")]
     assert "dcmp255" in control and "dcmp248" in control and "dcmp247" not in control
     assert "cross_r_0_ns" in body and "cross_s_255_ns" in body
     assert "dout_248" in body and "dout_0 " not in body
+
+
+# groups, shading and tail currents
+
+def test_groups_and_copies_make_the_row():
+    columns = [c for members in row.group_columns().values() for c in members]
+    assert columns == list(range(row.REAL_COLUMNS)) and row.REAL_COLUMNS >= 16
+    assert sum(row.section_copies().values()) + row.REAL_COLUMNS == row.COLUMNS
+    taps = [row.group_tap(name) for name in row.group_columns()]
+    assert taps == [1, row.SECTIONS // 2, row.SECTIONS]
+
+
+def group_values(first, mid, last):
+    values = {}
+    for name, level in (("first", first), ("mid", mid), ("last", last)):
+        for column in row.group_columns()[name]:
+            values[column] = level
+    return values
+
+
+@pytest.mark.parametrize("mid", [20.3, 19.7])
+def test_shading_known(mid):
+    # group means 20.0, mid and 20.0: the mean of the three is 20.1 or 19.9
+    assert row.shading(group_values(20.0, mid, 20.0)) == pytest.approx(0.2)
+
+
+def test_shading_leaves_out_the_scene():
+    values = group_values(20.0, 20.0, 20.0)
+    victim = row.group_columns()["last"][-1]
+    values[victim] = 900.0
+    assert row.shading(values, excluded=[victim]) == pytest.approx(0.0)
+    assert row.shading(values) > 100
+
+
+def test_shading_missing_column():
+    values = group_values(20.0, 20.0, 20.0)
+    del values[row.group_columns()["mid"][0]]
+    with pytest.raises(SpiceError, match="column"):
+        row.shading(values)
+
+
+def tail_figures(first=10.0, mid=10.0, last=10.0, copy=10.0, copy4=None, instant="hold"):
+    figures = {}
+    for name, level in (("first", first), ("mid", mid), ("last", last)):
+        for column in row.group_columns()[name]:
+            figures[f"tail_c{column}_{instant}_ua"] = level
+    for section in row.section_copies():
+        figures[f"tail_s{section}_{instant}_ua"] = copy
+    if copy4 is not None:
+        figures[f"tail_s4_{instant}_ua"] = copy4
+    return figures
+
+
+def test_tail_spread_known():
+    assert row.tail_spread(tail_figures(mid=9.8), "hold") == pytest.approx(2.0)
+    assert row.tail_spread(tail_figures(mid=9.8, copy4=9.7), "hold") == pytest.approx(3.0)
+    # a higher far end counts as a lower one does
+    assert row.tail_spread(tail_figures(last=10.25), "hold") == pytest.approx(2.5)
+
+
+def test_tail_spread_against_the_first_tap():
+    # every site 2% under the first tap's columns
+    figures = tail_figures(first=10.0, mid=9.8, last=9.8, copy=9.8)
+    assert row.tail_spread(figures, "hold") == pytest.approx(2.0)
+
+
+def test_tail_spread_missing_or_garbled():
+    with pytest.raises(SpiceError, match="done"):
+        row.tail_spread(tail_figures(), "done")
+    figures = tail_figures()
+    figures["tail_s3_hold_ua"] = -1.0
+    with pytest.raises(SpiceError, match="not a current"):
+        row.tail_spread(figures, "hold")

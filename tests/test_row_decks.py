@@ -63,6 +63,13 @@ def test_kick_known(tmp_path):
     assert need(figures, "tail_change_pct")[0] == pytest.approx(5.0, rel=0.02)
 
 
+def test_kick_tail_spread_known(tmp_path):
+    assert need(kick_run(tmp_path), "tail_spread_pct")[0] == pytest.approx(2.0, abs=0.01)
+    (tmp_path / "rise").mkdir()
+    assert need(kick_run(tmp_path / "rise", copy4_drop=-0.03),
+                "tail_spread_pct")[0] == pytest.approx(3.0, abs=0.01)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_kick_either_sign(tmp_path, sign):
     figures = kick_run(tmp_path, nb_sign=sign, nb_kick="40u")
