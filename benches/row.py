@@ -337,7 +337,9 @@ def deck(code, inputs, others, root, stop=None, measured=None, max_step=ROW_STEP
     if first_point:
         return "\n".join(lines + [".options method=gear reltol=1e-4 klu", ".control",
                                    "set xtrtol=7", f"tran {max_step} {max_step}",
-                                   "set filetype=ascii", "write first.raw", ".endc"])
+                                   "set filetype=ascii", "write first.raw",
+                                   "let points = length(time)",
+                                   "echo \"first_point_steps = $&points\"", ".endc"])
     lines += [
         ".csparam vhalf = {0.5*vddd}",
         ".csparam chalf = {0.5*vdd}",

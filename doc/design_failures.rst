@@ -378,3 +378,38 @@ bias and the column reference alike: their cascode gates sit a resistor's drop a
 that drop falls with the resistor. The sinks stay in saturation and every other row holds at
 those crossings. Raising the bias resistor would move every block of the signed-off single
 column, so the case is listed here and in doc/crossings.rst rather than mended.
+
+Row on real rails
+-----------------
+
+Transistor group on the head's outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first group of transistor columns was placed at tap 0, on the line driver's output and
+the column bias and reference outputs themselves, for the row's first columns. The operating
+point then needed source stepping, and 20 ns of a row took over a minute of one core against
+13 s with the group at tap 1, where the columns sit behind their section as every other lump
+does; a crosstalk row ran past its 30 minutes. The groups sit at taps 1, 4 and 8.
+
+Crosstalk against a quiet row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The crosstalk bench held its victims against the same columns with the rest of the row at
+300 LSB, whose tails still slide with the ramp while the victims decide. With the rest of the
+row dark (decided some twenty cycles before the victims) as the reference, and the victims at
+the head end, mid-row and the far end on the rails, the figure at tt rose from 0.045 to
+0.10 LSB (``signoff sim signoff/inuslope_array.toml crosstalk --corner tt`` on the rails'
+commit 7dd1ddf, schematic columns, extracted core), within its 0.5 LSB.
+
+Ramp INL in rows where the columns decide
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Read over every solver point, as the locked INL rows read the ramp at the chosen code, the
+line in a flat dark or bright row deviates from its best-fit line by 1.4 to 2.0 LSB at the
+first and the last tap at tt, against 0.5 allowed: each section's copy stands for 26 to 32 columns that decide at one
+instant, and each such decision kicks the line by up to 2.8 LSB for about 0.1 ns, a train of
+spikes a nanosecond apart while the row decides. Read at the count's clock edges the same
+rows give 0.21 to 0.64 LSB, the largest where a spike falls on an edge in the bright row, and
+through a first-order filter at the preamplifier's band (9 ns) 0.36 to 0.48 LSB. The kicks
+of simultaneous decisions are real, and the crosstalk row judges what they do to a column
+deciding among them (0.10 LSB); the copies' single instant makes each spike up to 32 times a
+column's. The locked INL rows keep the ramp at the chosen code, where no column decides
+(0.10 and 0.14 LSB), and the rows in which the columns decide stand as their own rows,
+row_inl_first_deciding and row_inl_last_deciding, unmet and listed in signoff/pending.

@@ -166,9 +166,9 @@ Row of columns
 The plan's column array was reviewed the same way, and R17 to R21 came from that review. U1 to
 U3 were found by simulating the reduced row, and P1 and P2 are repairs of checks that the
 single column already had. R25, R26 and R29 came from a review of the landed row and of the
-plan changed after it, with the minor findings M1 to M3. R22 to R24, R27 and R28 belong to the
-row on real rails and are not built yet (signoff/pending). Figures are from the array runs
-named in the README, with the ramp core extracted and the other blocks from their schematics.
+plan changed after it, with the minor findings M1 to M3. R22 to R24, R27 and R28 came from the
+same reviews and put the row on real rails. Figures are from the array runs named in the
+README, with the ramp core extracted and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +262,61 @@ named in the README, with the ramp core extracted and the other blocks from thei
        repeat from run to run: three runs at the old 0.1 ns target (two on four threads, one
        on one) gave equal figures, and so did two runs at 0.2 ns.
      - the flow bench's rows at every CI run.
+   * - R22
+     - Every row bench sat the columns on node 0 and on a supply of their own, the driver on
+       another, and referred the columns' tail line to the head's ground: the row's 3.5 mA
+       on a strap fed from the head would lift the far ground by about 20 mV.
+     - serious
+     - VDDA and VSSA run along the row as met5 straps 40 um wide (about 3.5 Ohm end to end at
+       tt, on the kit's metal model), fed at both ends: the top has supply pins at the head
+       and at the far end. Every row bench feeds one VDDA and one VSSA at both ends, and
+       meters the head, the driver, each section's copy and each group of transistor columns
+       through 0 V sources. Straps this wide hold the tails with the landed follower.
+     - rows tail_current (array bench, dark and bright rows, every corner) and
+       tail_current_short (row_kick, every corner); the planted fault rail_strap_narrow (the
+       straps at a tenth of their width, 10.9% at tt, caught by tail_current_short); the
+       first-row bench with the far ground 3 mV above the head's (shading_ground_offset).
+   * - R23
+     - The flat-bright row shared the reset conversion's kick with its reference, the
+       crosstalk reference put the other columns at 300 LSB, a lone column's absolute result
+       was not judged, no row held a dark column in a bright row, and the ramp's INL and lag
+       came from a row in which no column decides.
+     - serious
+     - Scenes are victims inside the two flat rows: two bright columns in the dark row and
+       two dark ones in the bright row, mid-row and at the far end, each held against the
+       same column in the other row. The crosstalk bench holds its victims against the same
+       columns with the rest of the row dark. The ramp's INL and lag are read in both rows,
+       at the first and the last tap. The INL there misses its 0.5 LSB: the copies'
+       simultaneous decisions kick the line for about 0.1 ns (doc/design_failures.rst).
+     - rows scene_dark_in_bright, row_flat_bright (the bright column in the dark row, with
+       its goal of 0.25 LSB as a stretch row), crosstalk, row_lag;
+       row_inl_first_deciding and row_inl_last_deciding (unmet, signoff/pending);
+       tests/test_row_scenes.py.
+   * - R24
+     - The fixed-pattern noise came from eight columns at the last tap on one line, tail and
+       reference node, so no shading could appear.
+     - serious
+     - Sixteen transistor columns in three groups: six at the first tap, five mid-row and
+       five at the last tap, the copies filling each section. The fixed-pattern noise is the
+       spread over all sixteen in each mismatch sample.
+     - rows column_fpn_dark, column_fpn_bright (and their own limits), shading_dark and
+       shading_bright at every corner; tests/test_row.py (groups, shading).
+   * - R27
+     - A flat 900 LSB row judged within 1 code of its input would fail on the trim's
+       residue alone (up to 0.27% of slope, 2.4 codes).
+     - serious
+     - Each bright result is held against its input times the nominal slope over the slope
+       measured at its own tap in the same row; absolute results are judged at 20.5 LSB.
+     - rows row_bright_tt and row_bright_all; tests/test_row_scenes.py.
+   * - R28
+     - Rails fed at both ends put the worst ground rise mid-row, where no transistor column
+       sat, and a first-to-last shading cannot see a symmetric bow.
+     - serious
+     - A transistor group sits mid-row (tap 4), every copy is metered, and the shading is
+       the largest difference of a group's mean from the mean of the three. The tail-current
+       budget is judged on the worst section against the first tap's columns.
+     - rows shading_dark, shading_bright, tail_current, tail_current_short and
+       shading_ground_offset.
    * - R25
      - The line loop bench judged the phase margin alone. The ringing found on the way (0.4
        LSB at 165 MHz with one column at ss_cold) came with 98 degrees of margin, the
