@@ -536,6 +536,17 @@ core, and adds three blocks in its head.
    * - ramp line
      - met4, 3 um wide, about 80 Ohm end to end, simulated as eight sections of 32 columns
      -
+   * - rails
+     - VDDA and VSSA as met5 straps 40 um wide along the row, about 3.5 Ohm end to end at
+       tt, fed at both ends: the row top has VDDA and VSSA pins at the head and VDDA_END and
+       VSSA_END at the far end, joined by the chip's grid
+     -
+
+Fed at both ends, the rails rise most mid-row: the row's 3.5 mA lifts VSSA there by about
+1.7 mV at tt. The columns' tail line is biased from the head's ground, so the straps are sized
+to hold every section's tail current within 3% of that of the first tap's columns. A grid that
+leaves a few millivolts between the two ground pins moves the far tails by more than that, and
+the row's shading with the far ground 3 mV high is stated below.
 
 No input pair stays in saturation from 0.4 V to 1.2 V at 1.7 V, so the driver cannot follow
 RAMP as a buffer. It closes the integrator loop instead, and the slope stays the DAC current
