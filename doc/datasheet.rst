@@ -637,13 +637,18 @@ loses the row held in them.
 Row characteristics
 ~~~~~~~~~~~~~~~~~~~
 
-CI simulates a reduced row: the head, the eight line sections, eight transistor columns at the
-far end, and the other 248 columns as scaled copies of the column, one a section, with the
-control in d_cosim. Each result is taken from the columns' crossing times as well as from
-DOUT, and the fixed-pattern noise is the standard deviation of the crossing-time results across
-the eight columns. In the dark row the last transistor column is bright, which gives the bright
-row's last column alone among dark ones in the same run. The figures come from the CI run of
-commit 8c53281 (SIGNOFF PASS for ``signoff/inuslope_array.toml``).
+CI simulates a reduced row: the head, the row's wiring (the eight line sections with the
+straps), sixteen transistor columns in three groups (six at the first tap, five mid-row, five at
+the last tap), and the other 240 columns as scaled copies of the column, one on each section's
+tap, with the control in d_cosim on the last eight transistor columns. One VDDA and one VSSA
+feed the row at both ends, and the head, the driver, each copy and each group draw through a
+meter of their own. Each result is taken from the columns' crossing times as well as from DOUT
+where the control reads it, and the fixed-pattern noise is the standard deviation of the
+crossing-time results across the sixteen columns. The scenes are victims inside the two flat
+rows: two bright columns (mid-row and at the last tap) in the dark row, and two dark ones in
+the bright row, each held against the same column in the other row. The figures come from the
+CI run of commit 3da0217 (SIGNOFF OPEN for ``signoff/inuslope_array.toml``: every row met
+but the two rows of the ramp's INL in deciding rows, listed in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -658,31 +663,56 @@ commit 8c53281 (SIGNOFF PASS for ``signoff/inuslope_array.toml``).
      - 0.5
      - 0.5
      - 0.5
+   * - Bright result against 900 LSB times the slope at its own tap (codes)
+     - 1 at tt, 2 elsewhere
+     - 0.61
+     - 1.41
+     - 0.77
    * - Largest gap between a code and its crossing-time result (codes)
      - at most 1
-     - 0.49
-     - 0.74
-     - 0.49
-   * - Column fixed-pattern noise at 20.5 LSB, 4 samples (LSB)
+     - 0.90
+     - 0.73
+     - 0.90
+   * - Column fixed-pattern noise at 20.5 LSB, 16 columns, 4 samples (LSB)
      - at most 0.2
      - 0.006 to 0.009
      - 0.005 to 0.008
      - not run
-   * - Column fixed-pattern noise at 900 LSB, 4 samples (LSB)
+   * - Column fixed-pattern noise at 900 LSB, 16 columns, 4 samples (LSB)
      - at most 0.4
-     - 0.22 to 0.28
-     - 0.21 to 0.27
+     - 0.19 to 0.31
+     - 0.18 to 0.29
      - not run
-   * - Crosstalk, a column 1 to 3 LSB above a flat scene (LSB)
+   * - Shading, a group's mean against the mean of the three, dark and bright (LSB)
+     - at most 0.25
+     - 0.002, 0.003
+     - 0.001, 0.002
+     - 0.003, 0.004
+   * - Tail current of the worst section against the first tap's (%)
+     - at most 3
+     - 1.35
+     - 1.57
+     - 1.18
+   * - The same, 256 columns as copies, auto-zero and a bright ramp (%)
+     - at most 3
+     - 1.21
+     - 1.14
+     - 1.08
+   * - Dark column in the bright row against the dark row (LSB)
+     - at most 0.25
+     - 0.103
+     - 0.106
+     - 0.177
+   * - Bright column in the dark row against the bright row (LSB)
+     - at most 0.5 (goal 0.25)
+     - 0.132
+     - 0.138
+     - 0.078
+   * - Crosstalk, columns 1 to 3 LSB above a flat scene, against a quiet row (LSB)
      - at most 0.5
-     - 0.045
-     - 0.056
-     - 0.024
-   * - Bright row against one bright column (LSB)
-     - at most 0.5
-     - 0.107
-     - 0.127
-     - 0.041
+     - 0.100
+     - 0.062
+     - 0.278
    * - Slope with the procedure's code, last column (%)
      - within 0.75
      - -0.15
@@ -693,26 +723,31 @@ commit 8c53281 (SIGNOFF PASS for ``signoff/inuslope_array.toml``).
      - 29
      - 57
      - 5
-   * - Ramp INL from 200 ns into the ramp, first and last column (LSB)
+   * - Ramp INL from 200 ns into the ramp at the chosen code, first and last tap (LSB)
      - at most 0.5
      - 0.11, 0.14
      - 0.13, 0.17
      - 0.09, 0.11
-   * - Lag of the last column behind the first (LSB)
+   * - Ramp INL in the dark and bright rows, first and last tap, every solver point (LSB)
+     - at most 0.5, not met
+     - 2.00, 1.40
+     - 1.43, 0.94
+     - 3.19, 2.96
+   * - Lag of the last tap behind the first, worst of the ramp and both rows (LSB)
      - at most 2
-     - 0.54
+     - 0.55
      - 0.61
-     - 0.48
+     - 0.49
    * - Recovery after a full ramp, where the next reset ramp starts (LSB)
      - at most 0.1
      - 0.015
-     - 0.026
+     - 0.027
      - 0.010
    * - Line driver phase margin, worst of 10 cases (deg)
      - at least 60
      - 69.0
      - 73.3
-     - 64.5
+     - 64.6
    * - Line driver gain margin, worst of 10 cases (dB)
      - at least 10
      - 18.6
@@ -726,7 +761,7 @@ commit 8c53281 (SIGNOFF PASS for ``signoff/inuslope_array.toml``).
    * - Saturation margin of the line driver, column bias and column reference (mV)
      - at least 50 at ss_cold
      -
-     - 79.4, 80.1, 80.0
+     - 79.4, 80.1, 79.9
      -
    * - Column bias and column reference phase margins (deg)
      - at least 60
@@ -745,14 +780,19 @@ commit 8c53281 (SIGNOFF PASS for ``signoff/inuslope_array.toml``).
      - -0.17
    * - First row after power-up against the next, every column (LSB)
      - at most 1
-     - 0.066
+     - 0.060
+     -
+     -
+   * - Shading of that row with the far ground pin 3 mV above the head's (LSB)
+     - at most 0.25
+     - 0.002
      -
      -
    * - Move of nb under a bright row (uV)
      - at most 20
-     - 12.0
-     - 10.9
-     - 12.4
+     - 12.1
+     - 11.0
+     - 12.6
    * - Line driver supply current (uA)
      - at most 400
      - 302
@@ -760,19 +800,36 @@ commit 8c53281 (SIGNOFF PASS for ``signoff/inuslope_array.toml``).
      - 299
    * - Supply current a column (uA)
      - at most 15
-     - 13.8
-     - 13.1
-     - 14.5
+     - 13.6
+     - 12.9
+     - 14.4
    * - Supply current of the head without the driver, and of the row (uA)
      - reported
-     - 123, 3,958
-     - 123, 3,779
-     - 123, 4,138
+     - 113, 3,907
+     - 113, 3,729
+     - 113, 4,090
+   * - Share of the row's current through the far end's pins (%)
+     - reported
+     - 50.3
+     - 50.0
+     - 50.6
 
-A column 1, 2 or 3 LSB above a flat scene, whose other columns decide just before it, crosses
-0.024 to 0.056 LSB from where it crosses alone. A bright column in a row of bright columns reads
-0.041 to 0.127 LSB from the same column bright alone in the dark row, so the columns' tail kicks
-stay on their own line.
+Columns 1, 2 and 3 LSB above a flat scene, whose other columns decide just before them, cross
+0.06 to 0.28 LSB from where they cross with the rest of the row dark and decided some twenty
+cycles earlier. A bright column in the dark row reads 0.08 to 0.14 LSB from the same column in
+the bright row, and a dark column in the bright row 0.10 to 0.18 LSB from the same column in the
+dark row. The groups' means agree within 0.004 LSB, so neither the rails nor the line leave a
+shading that the fixed-pattern noise would show. Each bright result is held against 900 LSB
+times the nominal slope over the slope measured at its own tap in the bright row, since the
+trim leaves up to 0.27% of slope (2.4 codes at 900 LSB).
+
+The ramp's INL at the chosen code, where no column decides, meets its 0.5 LSB. In the flat rows,
+where every column decides within a few nanoseconds, the line read over every solver point
+misses it: each section's copy stands for 26 to 32 columns that decide at one instant, and each
+such decision kicks the line by up to about 3 LSB for about 0.1 ns. Read at the count's clock
+edges the same rows give 0.21 to 0.64 LSB at tt (2.1 to 2.4 LSB at ff_hot in the dark row,
+where the kicks fall on edges). What the kicks do to a column deciding among them is the
+crosstalk above; the two rows stand unmet in ``signoff/pending``.
 
 The ringing is what a least-squares quadratic over 40 ns leaves of the line from 30 to 150 ns
 after each ramp start, with one column on the line and the head's strobes at the control's
@@ -789,9 +846,10 @@ keep 23 to 27 mV (doc/crossings.rst).
 
 The whole row of 256 transistor columns runs as ``make row-full``: the control on the last
 eight columns and every column's crossing times, since ngspice's d_cosim fails with a whole
-row's 268 inputs. Its operating point does not converge directly, and dynamic gmin stepping on
-its 10,000 devices had not finished after 7 minutes, so the whole row has not been run to its
-end, and no figure here comes from it.
+row's 268 inputs. From scratch its operating point does not converge in minutes, so the bench
+first runs the reduced row and maps its first transient point onto the whole row as a
+``.nodeset``, then runs the whole row's dark and bright rows one after the other. It has not
+been run to its end on the rails, and no figure here comes from it.
 
 Limitations
 -----------
@@ -802,6 +860,6 @@ loads.
 
 In the row, the line driver, the column bias and the column reference are also schematics.
 The core's own op-amp draws its 40 uA and drives nothing. CI simulates the reduced row, in
-which the 248 columns nearer the driver are scaled copies sharing one mismatch draw, so their
+which 240 of the 256 columns are scaled copies sharing one mismatch draw a section, so their
 spread is not in the fixed-pattern noise. The row's double-sampled noise and the gain modes are
 not built yet.

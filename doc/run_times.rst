@@ -14,19 +14,21 @@ of the run's children, which ``.ci/run`` prints beside it.
 CPU by bench and corner
 -----------------------
 
-The table below is the CI run of commit 9f1a5e5, 2026-12-26: ``.ci/run`` in a fresh clone with
-an empty HOME, on the 8 cores of this machine, ``/usr/bin/time`` around it. It ended SIGNOFF
-PASS for the three configurations and exited 0 in 1,949 s of wall time. ``/usr/bin/time`` read
-14,009 s of user and 186 s of system time: 236.6 core-minutes, over the budget of 150.
+The table below is the CI run of commit 3da0217, 2026-12-26, the row on its rails: ``.ci/run``
+in a fresh clone with an empty HOME, on the 8 cores of this machine, ``/usr/bin/time`` around
+it. It ended SIGNOFF PASS for ``signoff/inuslope.toml`` and ``signoff/ramp_core.toml`` and
+SIGNOFF OPEN for ``signoff/inuslope_array.toml`` (the two rows in ``signoff/pending``), and
+exited 0 in 1,476 s of wall time. ``/usr/bin/time`` read 10,039 s of user and 145 s of system
+time: 169.7 core-minutes, over the budget of 150. The make target row-full ran beside it on one
+core, outside the count.
 
-The benches of that run are those of commit 8c53281, whose CI run read 131.6 core-minutes
-(7,777 s user, 120 s system, 1,090 s of wall time) on the same machine earlier the same day;
-the later commits changed only tests and documents. The machine is a virtual one whose speed
-varies with its host's load: a fixed single-thread Python loop (30 million additions) took
-between 3.2 and 4.4 s at idle just after the later run, and the later run as a whole took
-1.8 times the CPU time of the earlier one. The budget is not met on such a host, and
-the row on real rails adds benches: ``signoff/pending`` holds the row ``ci_cpu`` until a run
-stays within 150 core-minutes.
+The machine is a virtual one whose speed varies with its host's load: a fixed single-thread
+Python loop (30 million additions) took 3.2 to 4.4 s at idle after the CI run of commit
+9f1a5e5 (236.6 core-minutes, the benches of commit 8c53281, which had read 131.6 earlier the
+same day) and 2.2 to 2.4 s after this one. The budget is not met, and ``signoff/pending`` holds
+the row ``ci_cpu``. The array bench is the largest part: its nominal rows at each corner run
+the model's characterisation, the ramp at the chosen code, and the dark and the bright row with
+sixteen transistor columns, and its eight mismatch samples two rows each.
 
 Each cell is the CPU seconds of one bench at one corner; a corner's "samples" column sums its
 mismatch samples, and "no corner" holds a planted fault's runs and signoff's own cell, DRC
@@ -46,85 +48,75 @@ and LVS work.
      - no corner
      - Sum
    * - inuslope
-     - azloop
-     -
-     -
-     - 1
-     -
-     -
-     -
-     -
-     - 1
-   * - inuslope
      - comparator
-     - 8
-     - 265
-     - 7
-     - 259
-     - 7
+     - 6
+     - 168
+     - 6
+     - 173
+     - 5
      -
      -
-     - 546
+     - 359
    * - inuslope
      - convert
-     - 545
+     - 350
      -
-     - 301
+     - 180
      -
-     - 306
+     - 186
      -
      -
-     - 1152
+     - 715
    * - inuslope
      - flow
-     - 129
+     - 93
      -
      -
      -
      -
      -
      -
-     - 129
+     - 93
    * - inuslope
      - margins
      -
      -
-     - 3
+     - 2
      -
      -
      -
      -
-     - 3
+     - 2
    * - inuslope
      - model
-     - 182
+     - 119
      -
-     - 180
+     - 121
      -
-     - 177
+     - 122
      -
      -
-     - 539
+     - 363
    * - inuslope
      - noise
      - 2
      -
-     - 4
+     - 3
      -
-     - 4
+     - 2
      -
      -
-     - 10
+     - 7
    * - inuslope
      - opamp
-     - 4
+     - 3
      -
-     - 15
+     - 7
      -
-     - 14
+     - 7
      -
      -
-     - 33
+     - 17
    * - inuslope
      - others, each under 1 s
      - 1
@@ -143,8 +135,8 @@ and LVS work.
      -
      -
      -
-     - 489
-     - 489
+     - 357
+     - 357
    * - inuslope
      - planted fault no_nulling_resistor
      -
@@ -153,8 +145,8 @@ and LVS work.
      -
      -
      -
-     - 49
-     - 49
+     - 37
+     - 37
    * - inuslope
      - signoff's cells
      -
@@ -163,98 +155,98 @@ and LVS work.
      -
      -
      -
-     - 32
-     - 32
+     - 22
+     - 22
    * - inuslope
      - spread
      -
-     - 39
+     - 27
      -
      -
      -
      -
      -
-     - 39
+     - 27
    * - inuslope
      - startup
-     - 52
+     - 25
      -
-     - 51
+     - 24
      -
-     - 51
+     - 25
      -
      -
-     - 154
+     - 74
    * - inuslope
      - trim
-     - 149
+     - 84
      -
-     - 141
-     - 1188
-     - 145
-     - 1063
+     - 84
+     - 723
+     - 82
+     - 648
      -
-     - 2686
+     - 1621
    * - inuslope_array
      - array
-     - 1053
-     - 820
-     - 1038
-     - 840
-     - 1015
+     - 800
+     - 893
+     - 808
+     - 845
+     - 787
      -
      -
-     - 4766
+     - 4133
    * - inuslope_array
      - bias_loops
-     - 8
-     -
-     - 7
+     - 5
      -
      - 6
      -
+     - 4
      -
-     - 21
+     -
+     - 15
    * - inuslope_array
      - crosstalk
-     - 482
+     - 239
      -
-     - 464
-     -
-     - 416
-     -
-     -
-     - 1362
-   * - inuslope_array
-     - first_row
-     - 303
-     -
-     -
-     -
-     -
-     -
-     -
-     - 303
-   * - inuslope_array
-     - line
-     - 171
-     -
-     - 192
-     -
-     - 158
-     -
-     -
-     - 521
-   * - inuslope_array
-     - line_ring
-     - 68
-     -
-     - 69
-     -
-     - 72
-     -
+     - 232
      -
      - 210
+     -
+     -
+     - 681
+   * - inuslope_array
+     - first_row
+     - 322
+     -
+     -
+     -
+     -
+     -
+     -
+     - 322
+   * - inuslope_array
+     - line
+     - 110
+     -
+     - 130
+     -
+     - 104
+     -
+     -
+     - 344
+   * - inuslope_array
+     - line_ring
+     - 41
+     -
+     - 40
+     -
+     - 40
+     -
+     -
+     - 121
    * - inuslope_array
      - planted fault columns_on_core_nb
      -
@@ -263,8 +255,8 @@ and LVS work.
      -
      -
      -
-     - 109
-     - 109
+     - 67
+     - 67
    * - inuslope_array
      - planted fault driver_nulling_resistor_high
      -
@@ -273,8 +265,18 @@ and LVS work.
      -
      -
      -
-     - 141
-     - 141
+     - 103
+     - 103
+   * - inuslope_array
+     - planted fault rail_strap_narrow
+     -
+     -
+     -
+     -
+     -
+     -
+     - 65
+     - 65
    * - inuslope_array
      - planted fault row_count_up_in_reset
      -
@@ -283,38 +285,38 @@ and LVS work.
      -
      -
      -
-     - 33
-     - 33
+     - 22
+     - 22
    * - inuslope_array
      - row_kick
-     - 34
+     - 19
      -
-     - 37
+     - 18
      -
-     - 32
+     - 17
      -
      -
-     - 103
+     - 54
    * - inuslope_array
      - row_logic
-     - 34
+     - 24
      -
      -
      -
      -
      -
      -
-     - 34
+     - 24
    * - inuslope_array
      - row_startup
-     - 26
+     - 15
      -
-     - 37
+     - 19
      -
-     - 31
+     - 14
      -
      -
-     - 94
+     - 49
    * - inuslope_array
      - signoff's cells
      -
@@ -323,18 +325,18 @@ and LVS work.
      -
      -
      -
-     - 29
-     - 29
+     - 22
+     - 22
    * - ramp_core
      - opamp
-     - 4
+     - 3
      -
-     - 14
+     - 8
      -
-     - 14
+     - 9
      -
      -
-     - 32
+     - 20
    * - ramp_core
      - planted fault quad_leg_wrong_drain
      -
@@ -343,8 +345,8 @@ and LVS work.
      -
      -
      -
-     - 36
-     - 36
+     - 27
+     - 27
    * - ramp_core
      - signoff's cells
      -
@@ -353,8 +355,8 @@ and LVS work.
      -
      -
      -
-     - 30
-     - 30
+     - 24
+     - 24
    * - ramp_core
      - signoff's drc
      -
@@ -363,8 +365,8 @@ and LVS work.
      -
      -
      -
-     - 54
-     - 54
+     - 40
+     - 40
    * - build and unit tests
      - cc1plus
      -
@@ -373,8 +375,8 @@ and LVS work.
      -
      -
      -
-     - 40
-     - 40
+     - 26
+     - 26
    * - build and unit tests
      - magicdnull
      -
@@ -383,8 +385,8 @@ and LVS work.
      -
      -
      -
-     - 76
-     - 76
+     - 54
+     - 54
    * - build and unit tests
      - ngspice
      -
@@ -393,8 +395,8 @@ and LVS work.
      -
      -
      -
-     - 4
-     - 4
+     - 2
+     - 2
    * - build and unit tests
      - others, each under 1 s
      -
@@ -413,21 +415,11 @@ and LVS work.
      -
      -
      -
-     - 85
-     - 85
-   * - build and unit tests
-     - yosys.bin
-     -
-     -
-     -
-     -
-     -
-     -
-     - 2
-     - 2
+     - 60
+     - 60
 
-Sum of the table: 13950 s (232.5 core-minutes).
-Measured by the shell around the run: 14196 s (236.6 core-minutes), 1.7% of it in processes too short to sample.
+Sum of the table: 9969 s (166.2 core-minutes).
+Measured by the shell around the run: 10185 s (169.7 core-minutes), 2.1% of it in processes too short to sample.
 
 Solver steps
 ------------

@@ -88,71 +88,83 @@ were those of the control before its UNDER change.
 
 ### Row of columns
 
-Every figure below comes from the same CI run's `signoff run signoff/inuslope_array.toml`,
-which ended SIGNOFF PASS. The ramp core is extracted, and the line driver, the column bias, the
-column reference and the columns are simulated from their schematics. The row is the reduced
-row: the head and the line, eight transistor columns at the far end, and the other 248 columns
-as scaled copies of the column, one a section. The line's ringing runs the head, the line and
-one transistor column.
+Every figure below comes from the CI run of commit 3da0217 (named below), whose `signoff run
+signoff/inuslope_array.toml` ended SIGNOFF OPEN: every row met but the ramp's INL in the rows where the columns
+decide, which stands in `signoff/pending`. The ramp core is extracted, and the line driver, the
+column bias, the column reference and the columns are simulated from their schematics. The row
+is the reduced row on its rails: the head, the line and the VDDA and VSSA straps fed at both
+ends, sixteen transistor columns in three groups (the first tap, mid-row and the last tap), and
+the other 240 columns as scaled copies of the column, one on each section's tap, each metered.
+The line's ringing runs the head, the line and one transistor column.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Column fixed-pattern noise at 20.5 LSB, 4 samples (LSB) | reported; own limit 0.2 | 0.006 to 0.009 | 0.005 to 0.008 | not run |
-| Column fixed-pattern noise at 900 LSB, 4 samples (LSB) | reported; own limit 0.4 | 0.22 to 0.28 | 0.21 to 0.27 | not run |
+| Column fixed-pattern noise at 20.5 LSB, 16 columns, 4 samples (LSB) | reported; own limit 0.2 | 0.006 to 0.009 | 0.005 to 0.008 | not run |
+| Column fixed-pattern noise at 900 LSB, 16 columns, 4 samples (LSB) | reported; own limit 0.4 | 0.19 to 0.31 | 0.18 to 0.29 | not run |
+| Shading of the dark and the bright row (LSB) | at most 0.25 (own rows) | 0.002, 0.003 | 0.001, 0.002 | 0.003, 0.004 |
+| Tail current, worst section against the first tap (%) | at most 3 (own row) | 1.35 | 1.57 | 1.18 |
+| The same with 256 copies, auto-zero and a bright ramp (%) | at most 3 (own row) | 1.21 | 1.14 | 1.08 |
 | Result of a 20.5 LSB input, every column (codes) | 1 at tt, 2 elsewhere (own rows) | 0.5 | 0.5 | 0.5 |
-| Gap between a code and its crossing-time result (codes) | at most 1 (own row) | 0.49 | 0.74 | 0.49 |
-| Crosstalk, a column 1 to 3 LSB above a flat scene (LSB) | at most 0.5 (own row) | 0.045 | 0.056 | 0.024 |
-| Flat bright row against one bright column (LSB) | at most 0.5 (own row) | 0.107 | 0.127 | 0.041 |
+| Bright result against 900 LSB times its own tap's slope (codes) | 1 at tt, 2 elsewhere (own rows) | 0.61 | 1.41 | 0.77 |
+| Gap between a code and its crossing-time result (codes) | at most 1 (own row) | 0.90 | 0.73 | 0.90 |
+| Dark column in the bright row against the dark row (LSB) | at most 0.25 (own row) | 0.103 | 0.106 | 0.177 |
+| Bright column in the dark row against the bright row (LSB) | at most 0.5, goal 0.25 (own rows) | 0.132 | 0.138 | 0.078 |
+| Crosstalk, columns 1 to 3 LSB above a flat scene, against a quiet row (LSB) | at most 0.5 (own row) | 0.100 | 0.062 | 0.278 |
 | Slope with the procedure's code, last column (%) | within 0.75 (own row) | -0.15 | -0.04 | 0.10 |
 | Trim code from the last column's ramp | 3 to 60 (own row) | 29 | 57 | 5 |
-| Ramp INL, first and last column, from 200 ns (LSB) | at most 0.5 (own rows) | 0.11, 0.14 | 0.13, 0.17 | 0.09, 0.11 |
-| Lag of the last column behind the first (LSB) | at most 2 (own row) | 0.54 | 0.61 | 0.48 |
-| Recovery after a full ramp (LSB) | at most 0.1 (own row) | 0.015 | 0.026 | 0.010 |
-| Line driver phase margin, 10 cases (deg) | at least 60 (own row) | 69.0 | 73.3 | 64.5 |
+| Ramp INL at the chosen code, first and last tap, from 200 ns (LSB) | at most 0.5 (own rows) | 0.11, 0.14 | 0.13, 0.17 | 0.09, 0.11 |
+| Ramp INL in the rows where the columns decide, first and last tap (LSB) | at most 0.5 (own rows), not met | 2.00, 1.40 | 1.43, 0.94 | 3.19, 2.96 |
+| Lag of the last tap behind the first (LSB) | at most 2 (own row) | 0.55 | 0.61 | 0.49 |
+| Recovery after a full ramp (LSB) | at most 0.1 (own row) | 0.015 | 0.027 | 0.010 |
+| Line driver phase margin, 10 cases (deg) | at least 60 (own row) | 69.0 | 73.3 | 64.6 |
 | Line driver gain margin, 10 cases (dB) | at least 10 (own row) | 18.6 | 16.5 | 20.3 |
 | Ringing of the line with one column, after each ramp start (LSB) | at most 0.1 (own row) | 0.003 | 0.004 | 0.002 |
-| Saturation margin of the line driver, column bias and column reference (mV) | at least 50 at ss_cold (own rows) | | 79.4, 80.1, 80.0 | |
+| Saturation margin of the line driver, column bias and column reference (mV) | at least 50 at ss_cold (own rows) | | 79.4, 80.1, 79.9 | |
 | Column bias and column reference phase margins (deg) | at least 60 (own rows) | 68.8, 71.1 | 67.6, 68.0 | 76.2, 75.3 |
 | Start-up from the control's reset state with the 256 columns' load (us) | at most 20 (own row) | 6.64 | 7.65 | 5.53 |
-| First row after power-up against the next, every column (LSB) | at most 1 (own row) | 0.066 | | |
-| nb moved by a bright row (uV) | at most 20 (own row) | 12.0 | 10.9 | 12.4 |
+| First row after power-up against the next, every column (LSB) | at most 1 (own row) | 0.060 | | |
+| Shading of that row with the far ground pin 3 mV high (LSB) | at most 0.25 (own row) | 0.002 | | |
+| nb moved by a bright row (uV) | at most 20 (own row) | 12.1 | 11.0 | 12.6 |
 | Line driver current (uA) | at most 400 (own row) | 302 | 307 | 299 |
-| Current a column (uA) | at most 15 (own row) | 13.8 | | |
-| Head without the driver, and the whole row (uA) | reported | 123, 3,958 | 123, 3,779 | 123, 4,138 |
+| Current a column (uA) | at most 15 (own row) | 13.6 | | |
+| Head without the driver and IREF, and the whole row (uA) | reported | 113, 3,907 | 113, 3,729 | 113, 4,090 |
 | Row logic bench failures (42 cases at 8 and 256 columns), reset unknowns | 0 (own rows) | 0, 0 | | |
 
-The head's 123 uA are the bias, the ramp core (its own op-amp idles in the row) and the column
-bias and reference. The whole row of 256 transistor columns, `make row-full`, has not been run
-to its end: its operating point does not converge directly, and it stands in
-`signoff/pending`.
+The head's 113 uA are the bias, the ramp core (its own op-amp idles in the row) and the column
+bias and reference; the 10 uA of IREF come from the bench's source. The row draws half its
+current through the far end's pins. The whole row of 256 transistor columns on the rails,
+`make row-full`, has not been run to its end, and it stands in `signoff/pending`.
 
 The line's ringing and the gain margin are defined in the datasheet's Row characteristics.
 The start-up judges each line against its level at the operating point of the powered row:
 the line's reset level sits 1.44 mV (tt), 2.93 mV (ss_cold) and 0.17 mV (ff_hot) below 1.2 V,
 by the DAC current through the reset switch.
 
-Seven planted faults are caught: the op-amp without its nulling resistor (opamp_pm on the
+Eight planted faults are caught: the op-amp without its nulling resistor (opamp_pm on the
 extracted core), both comparator coupling capacitors at twice their area (the model's
 zero-input code), a single-flop comparator synchroniser (logic bench), a DAC quad with one leg
 on the wrong drain (LVS of the ramp core), the row head exporting nb on its column bias port
-(row_kick), the reset conversion counting up (row logic bench) and the line driver's nulling
-resistor at 1.2 kOhm (line_ring).
+(row_kick), the reset conversion counting up (row logic bench), the line driver's nulling
+resistor at 1.2 kOhm (line_ring) and the row's supply straps at a tenth of their width
+(tail_current_short).
 
 CI (`.ci/run` with an empty HOME and no other environment than the tool paths, in a fresh
-clone of commit 9f1a5e5, 2026-12-26, 8 cores) passed 317 unit tests, ended SIGNOFF PASS for
-`signoff/inuslope.toml`, `signoff/inuslope_array.toml` and `signoff/ramp_core.toml`, run side
-by side, and exited 0 in 1,949 s. `/usr/bin/time` around it read 14,009 s of user and 186 s of
-system time, 236.6 core-minutes against the budget of 150: over it, on a host that ran the same
-benches (commit 8c53281) in 131.6 core-minutes earlier the same day, so `signoff/pending` holds
-the row `ci_cpu`. `.ci/run` prints its own CPU time by bench and corner at its end, and
-`doc/run_times.rst` holds that table.
+clone of commit 3da0217, 2026-12-26, 8 cores) passed 337 unit tests, ended SIGNOFF PASS for
+`signoff/inuslope.toml` and `signoff/ramp_core.toml` and SIGNOFF OPEN for
+`signoff/inuslope_array.toml` (its two pending rows), run side by side, and exited 0 in
+1,476 s. `/usr/bin/time` around it read 10,039 s of user and 145 s of system time, 169.7
+core-minutes against the budget of 150: over it, so `signoff/pending` holds the row `ci_cpu`.
+`.ci/run` prints its own CPU time by bench and corner at its end, and `doc/run_times.rst` holds
+that table.
 
 The drawn core is shown in `doc/ramp_core_layout.png`. `signoff/pending` lists the parts not
-built yet (the gain modes, the row's double-sampled noise, the row on real rails and the drawn
-column) and the whole row's run. The one row still missed is the stretch row input_noise, which
-gates nothing, and its three attempts are in `doc/design_failures.rst`. The runs at the
+built yet (the gain modes, the row's double-sampled noise and the drawn column), the whole row's run, the
+ramp's INL in the rows where the columns decide (no design attempt yet) and the CPU budget. The
+stretch row input_noise, which gates nothing, is also missed, and its three attempts are in
+`doc/design_failures.rst`. The runs at the
 crossings of the supply, temperature and passive ranges, for the single column's and the row's
-short benches, are in `doc/crossings.rst` (commit 3bb68d4). There the bias units of the row's
+short benches, are in `doc/crossings.rst` (commit 3bb68d4, before the row's rails; not run
+since). There the bias units of the row's
 head keep only 23 to 27 mV of saturation margin at the two 1.7 V crossings with low resistors,
 a case that the design failure notes list.
 
