@@ -413,3 +413,14 @@ deciding among them (0.10 LSB); the copies' single instant makes each spike up t
 column's. The locked INL rows keep the ramp at the chosen code, where no column decides
 (0.10 and 0.14 LSB), and the rows in which the columns decide stand as their own rows,
 row_inl_first_deciding and row_inl_last_deciding, unmet and listed in signoff/pending.
+
+The first attempt looked at the kick's path. In a dark row at tt stopped after its crossings
+(the array bench's deck on commit c9568c1, run by hand with the rails' mid-row nodes saved),
+mid-row VSSA jumps by about 3.3 mV and VDDA dips by 3.7 mV for some 30 ps as that section's
+copy decides, the ramp-side gate follows VSSA through its attenuation capacitor, and the line
+follows the gate: 2.6 LSB from a straight line over cycles 30 to 60 of the signal ramp. With
+100 pF of MOS decoupling between VDDA and VSSA at each section's tap (about 370 um2 of gate a
+column, under the straps) the rails' jump halves and the line's deviation falls to 1.1 LSB, at
+channel lengths of 10 um and 1 um alike. That is still over 0.5 LSB, and the rest of the kick
+reaches the gate inside the column (its pair's drain swings at the decision), so the
+decoupling was not adopted; the column's own kick-back is where the next attempt looks.

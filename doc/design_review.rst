@@ -213,12 +213,15 @@ README, with the ramp core extracted and the other blocks from their schematics.
    * - R21
      - A whole row of 9,700 devices takes about an hour a corner.
      - serious
-     - CI simulates a reduced row: the real head and line, eight transistor columns at the
-       far end and the other 248 as scaled copies, one a section. The control's clock comes
-       from a digital oscillator, which cut a row from about 5 minutes to about 100 s. The
-       whole row is the make target row-full, outside CI.
-     - the array bench's run times. The whole row has not been run to its end, since its
-       operating point does not converge directly; it stands in signoff/pending.
+     - CI simulates a reduced row: the real head, line and rails, sixteen transistor columns
+       in three groups and the other 240 as scaled copies, one a section. The control's clock
+       comes from a digital oscillator, which cut a row from about 5 minutes to about 100 s.
+       The whole row is the make target row-full, outside CI: its operating point comes from
+       the reduced row's first transient point mapped onto it as a .nodeset, and its dark and
+       bright rows run one after the other, each group of the reduced row held against the
+       whole row's columns at its place.
+     - the array bench's run times (doc/run_times.rst); the whole row's run, which stands in
+       signoff/pending until it has run to its end.
    * - U1
      - With 256 columns on the VREF pin (1 kOhm), VREF dips 18 mV as auto-zero begins and
        is still 5.5 mV low when it ends, so the ramp starts about 7 LSB above the level
