@@ -11,7 +11,9 @@ procedure in CI, and its code is applied to the transistors.
 The same ramp also serves a row of up to 256 columns. Each column's result is the difference of
 a short reset conversion and the signal conversion after one auto-zero (double sampling). A
 line driver takes over the integrator loop to drive the row's ramp line, and the columns take
-their tail bias and their auto-zero reference from lines of their own.
+their tail bias and their auto-zero reference from lines of their own. VDDA and VSSA run along
+the row as met5 straps, fed at both ends: the row has supply pins at the head (VDDA, VSSA) and
+at the far end (VDDA_END, VSSA_END).
 
 ```
  IREF 10 uA --> [bias] --isnk--> [trim_dac] --+------------------+
@@ -193,7 +195,9 @@ open items:
 
 Simulate the whole row of 256 transistor columns at typical, a dark and a bright row, outside
 CI (`make row-full`, output in `build/row_full/`). It reads the last eight columns through the
-control and every column from its crossing times.
+control and every column from its crossing times, starts from the reduced row's operating point
+mapped onto the whole row, runs its two rows one after the other, and holds each transistor
+group of the reduced row against the whole row's columns at its place.
 
 Draw the ramp core into `build/layout/ramp_core.gds` and write its merged extracted netlist
 (`make layout`), or plot it into `doc/ramp_core_layout.png` (`make layout-plot`). Run the
