@@ -421,6 +421,10 @@ copy decides, the ramp-side gate follows VSSA through its attenuation capacitor,
 follows the gate: 2.6 LSB from a straight line over cycles 30 to 60 of the signal ramp. With
 100 pF of MOS decoupling between VDDA and VSSA at each section's tap (about 370 um2 of gate a
 column, under the straps) the rails' jump halves and the line's deviation falls to 1.1 LSB, at
-channel lengths of 10 um and 1 um alike. That is still over 0.5 LSB, and the rest of the kick
-reaches the gate inside the column (its pair's drain swings at the decision), so the
-decoupling was not adopted; the column's own kick-back is where the next attempt looks.
+channel lengths of 10 um and 1 um alike. That is still over 0.5 LSB, so the decoupling was not adopted.
+
+The second attempt quadrupled it: 400 pF a section (about 1,500 um2 of gate a column, nearly all
+the area under the two straps) leaves 1.2 mV of jump on VSSA and 0.67 LSB on the line, the
+same deck and window. The returns fall off because the rest of the kick reaches the gate inside
+the column, whose pair's drain swings at the decision, and it does not scale with the rails'
+capacitance. Neither attempt was adopted; the column's own kick-back is where the third looks.
