@@ -26,6 +26,8 @@ WHOLE_LIMIT_SECONDS = 6000
 LEVELS = {"dark": array_bench.DARK_LSB, "bright": array_bench.BRIGHT_LSB}
 WIRING = re.compile(r"(line|nbc|vrefc)[0-8]|(vdda|vssa)[1-7]|sum")
 COPY = re.compile(r"xcopies(\d)\.([a-z0-9_]+)")
+# nodes of the comparator itself, where it joins its core's loop ports
+COMPARATOR_NODES = ("pout", "cso")
 
 
 class RawError(Exception):
@@ -73,10 +75,12 @@ def whole_nodeset(points):
             continue
         copy = COPY.fullmatch(name)
         if copy:
-            section = int(copy.group(1))
+            section, node = int(copy.group(1)), copy.group(2)
+            # the comparator closes its core's auto-zero ports, so those nodes are its own
+            level = "" if node in COMPARATOR_NODES else "xcore."
             first = (section - 1) * row.PER_SECTION
             for column in range(first, first + row.PER_SECTION):
-                mapped[f"xarray.xcol{column}.xcore.{copy.group(2)}"] = value
+                mapped[f"xarray.xcol{column}.{level}{node}"] = value
     if not any(name.startswith("xarray.xcol") for name in mapped):
         raise RawError("no column node in the first point")
     return mapped

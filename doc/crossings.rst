@@ -4,7 +4,7 @@ Range crossings
 This file is written by doc/crossings.py from the logs of ``make crossings``. The
 shortest bench of each block of the single column and of the row ran once, without
 mismatch, at the four crossings of the supply, temperature and passive ranges
-below, on commit 3bb68d4f70a2. Each run's closing line from signoff read:
+below, on commit d3e5a435d24d. Each run's closing line from signoff read:
 Schematic of bias, comparator; Schematic of comparator, bias, ramp_driver, column_bias, column_ref.
 The drawn cells were simulated from: ramp_core, extracted by the project.
 
@@ -118,10 +118,10 @@ A row that is missed at a crossing is marked missed.
      - 18.7
    * - line_pm (deg)
      - at least 60
-     - 73.36
-     - 64.43
-     - 68.07
-     - 69.14
+     - 73.38
+     - 64.49
+     - 68.09
+     - 69.21
    * - line_ring (LSB)
      - at most 0.1
      - 0.0042
@@ -142,10 +142,10 @@ A row that is missed at a crossing is marked missed.
      - 15.01
    * - row_kick (uV)
      - at most 20
-     - 11.06
-     - 12.39
+     - 11.22
      - 12.47
-     - 11.14
+     - 12.52
+     - 11.28
    * - row_startup (us)
      - at most 20
      - 7.662
@@ -158,6 +158,12 @@ A row that is missed at a crossing is marked missed.
      - 4.59
      - 6.64
      - 4.616
+   * - tail_current_short (%)
+     - at most 3
+     - 1.265
+     - 1.063
+     - 0.7873
+     - 1.565
 
 Figures
 -------
@@ -313,24 +319,24 @@ A bench that printed no figure at a crossing is marked failed.
      - 70.79
      - 73.21
    * - row_kick.nb_kick_uv
-     - 11.062
-     - 12.391
-     - 12.472
-     - 11.139
+     - 11.223
+     - 12.473
+     - 12.523
+     - 11.28
    * - row_kick.nbc_kick_mv
-     - 7.7366
-     - 4.9072
-     - 7.8624
-     - 4.7512
+     - 8.0452
+     - 5.311
+     - 8.0297
+     - 5.4777
    * - row_kick.tail_change_pct
-     - 10.707
-     - 5.5688
-     - 10.854
-     - 5.426
+     - 11.117
+     - 6.0166
+     - 11.075
+     - 6.2356
    * - row_startup.settle_us
-     - 7.662
-     - 5.5432
-     - 7.5992
+     - 7.6619
+     - 5.5431
+     - 7.5993
      - 5.5633
    * - row_startup.line_level_mv
      - -3.0368

@@ -69,7 +69,8 @@ def test_crosstalk_victims_are_transistor_columns_in_every_group():
 
 def test_first_point_reads_node_voltages_of_the_first_point():
     points = row_full_bench.first_point(CASES / "first_point.raw")
-    assert points == {"xhead.nb": 0.668, "line3": 1.2, "xcopies2.gv": 1.15, "az": 1.8}
+    assert points == {"xhead.nb": 0.668, "line3": 1.2, "xcopies2.gv": 1.15, "az": 1.8,
+                      "xcopies2.pout": 1.04}
 
 
 def test_first_point_missing_or_garbled(tmp_path):
@@ -91,6 +92,9 @@ def test_whole_nodeset_maps_head_wiring_and_copies():
     assert mapped["xarray.xcol32.xcore.gv"] == 1.15
     assert mapped["xarray.xcol63.xcore.gv"] == 1.15
     assert "xarray.xcol31.xcore.gv" not in mapped and "xarray.xcol64.xcore.gv" not in mapped
+    # the comparator joins its core's auto-zero ports, so pout is the comparator's node
+    assert mapped["xarray.xcol40.pout"] == 1.04
+    assert "xarray.xcol40.xcore.pout" not in mapped
     # a pin that the control's bridges drive is never set
     assert not any(name.endswith(".az") or name == "az" for name in mapped)
 
