@@ -848,8 +848,12 @@ The whole row of 256 transistor columns runs as ``make row-full``: the control o
 eight columns and every column's crossing times, since ngspice's d_cosim fails with a whole
 row's 268 inputs. From scratch its operating point does not converge in minutes, so the bench
 first runs the reduced row and maps its first transient point onto the whole row as a
-``.nodeset``, then runs the whole row's dark and bright rows one after the other. It has not
-been run to its end on the rails, and no figure here comes from it.
+``.nodeset``, then runs the whole row's dark and bright rows one after the other. Its first run
+on the rails (commit 31adc6e, tt) simulated the dark row to its end in about 37 minutes of one
+core: the 256 columns read 20.4784 to 20.4822 LSB from their crossing times, the eight read
+out 20, and each group's mean lay within 0.0022 LSB of the reduced row's. The bench then
+stopped on ngspice's warnings for two nodes of its mapping that a comparator names one level
+up, so the bright row did not run, and the whole row's rows stand open.
 
 Limitations
 -----------

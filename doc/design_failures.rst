@@ -428,3 +428,12 @@ the area under the two straps) leaves 1.2 mV of jump on VSSA and 0.67 LSB on the
 same deck and window. The returns fall off because the rest of the kick reaches the gate inside
 the column, whose pair's drain swings at the decision, and it does not scale with the rails'
 capacitance. Neither attempt was adopted; the column's own kick-back is where the third looks.
+
+Whole row's operating point mapped one level too deep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The whole-row bench maps each section's copy onto its 32 columns as a .nodeset. A copy names
+every node of the comparator's core flat, but the comparator itself joins its core's auto-zero
+ports, so pout and cso are the comparator's nodes, not its core's. ngspice warned of 512
+nodesets on nodes that do not exist and ignored them; the dark row still ran to its end in about
+37 minutes (commit 31adc6e), and the bench, which fails a run on any such warning, stopped
+before the bright row. The mapping now names those two nodes one level up.
