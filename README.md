@@ -165,12 +165,11 @@ The drawn core is shown in `doc/ramp_core_layout.png`. `signoff/pending` lists t
 built yet (the gain modes, the row's double-sampled noise and the drawn column), the whole row's run, the
 ramp's INL in the rows where the columns decide (two attempts recorded) and the CPU budget. The
 stretch row input_noise, which gates nothing, is also missed, and its three attempts are in
-`doc/design_failures.rst`. The runs at the
-crossings of the supply, temperature and passive ranges, for the single column's and the row's
-short benches, are in `doc/crossings.rst` (commit 3bb68d4, before the row's rails; not run
-since). There the bias units of the row's
-head keep only 23 to 27 mV of saturation margin at the two 1.7 V crossings with low resistors,
-a case that the design failure notes list.
+`doc/design_failures.rst`. The runs at the crossings of the supply, temperature and passive
+ranges, for the single column's and the row's short benches on the rails, are in
+`doc/crossings.rst` (commit d3e5a43). There the bias units of the row's head keep only 23 to 27
+mV of saturation margin at the two 1.7 V crossings with low resistors, a case that the design
+failure notes list, and every other row of the row's short benches is met.
 
 ## Sign-off
 
