@@ -427,7 +427,17 @@ The second attempt quadrupled it: 400 pF a section (about 1,500 um2 of gate a co
 the area under the two straps) leaves 1.2 mV of jump on VSSA and 0.67 LSB on the line, the
 same deck and window. The returns fall off because the rest of the kick reaches the gate inside
 the column, whose pair's drain swings at the decision, and it does not scale with the rails'
-capacitance. Neither attempt was adopted; the column's own kick-back is where the third looks.
+capacitance. Neither attempt was adopted.
+
+The third attempt tried the column's own kick-back: a cascode on each side of the preamplifier
+pair, its gate on the column reference, so the pair's drains hold still when pout swings. In
+the same short dark row it left 2.3 LSB on the line, 1.0 LSB with 100 pF of decoupling a
+section, much as without it, so the pair's drain is not the path. What moves the line is the
+rails' jump under each decision: the output inverters and their load draw some 17 fC a column
+from VDDA to VSSA in tens of picoseconds, and the ramp-side gate follows VSSA through its
+attenuation capacitor. The cascode was not adopted. The next design step is to put the
+comparator's output inverters on the logic supply, which the control's counters use anyway,
+so that no decision's edge current flows in the analog rails.
 
 Whole row's operating point mapped one level too deep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -163,7 +163,7 @@ that table.
 
 The drawn core is shown in `doc/ramp_core_layout.png`. `signoff/pending` lists the parts not
 built yet (the gain modes, the row's double-sampled noise and the drawn column), the whole row's run, the
-ramp's INL in the rows where the columns decide (two attempts recorded) and the CPU budget. The
+ramp's INL in the rows where the columns decide (three attempts recorded) and the CPU budget. The
 stretch row input_noise, which gates nothing, is also missed, and its three attempts are in
 `doc/design_failures.rst`. The runs at the crossings of the supply, temperature and passive
 ranges, for the single column's and the row's short benches on the rails, are in
