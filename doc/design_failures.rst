@@ -435,9 +435,13 @@ the same short dark row it left 2.3 LSB on the line, 1.0 LSB with 100 pF of deco
 section, much as without it, so the pair's drain is not the path. What moves the line is the
 rails' jump under each decision: the output inverters and their load draw some 17 fC a column
 from VDDA to VSSA in tens of picoseconds, and the ramp-side gate follows VSSA through its
-attenuation capacitor. The cascode was not adopted. The next design step is to put the
-comparator's output inverters on the logic supply, which the control's counters use anyway,
-so that no decision's edge current flows in the analog rails.
+attenuation capacitor. The cascode was not adopted. A fourth trial, the same deck with the comparator's three output
+inverters on an ideal logic supply, took VDDA's jump away (0.07 mV) but left 2.5 mV on VSSA and
+2.2 LSB on the line: the second stage's output, which swings the whole supply at the decision,
+couples into VSSA through its drain junctions and wire load, 27 columns at once. The kick is a
+property of the column's decision edge on its analog ground; holding the row's ramp INL in a
+flat scene within 0.5 LSB needs that edge slowed or kept off VSSA, with local decoupling beside
+it, and is left open.
 
 Whole row's operating point mapped one level too deep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
