@@ -853,7 +853,10 @@ on the rails (commit 31adc6e, tt) simulated the dark row to its end in about 37 
 core: the 256 columns read 20.4784 to 20.4822 LSB from their crossing times, the eight read
 out 20, and each group's mean lay within 0.0022 LSB of the reduced row's. The bench then
 stopped on ngspice's warnings for two nodes of its mapping that a comparator names one level
-up, so the bright row did not run, and the whole row's rows stand open.
+up, so the bright row did not run. Run again on commit 96ac680 with the mapping mended, the
+dark row converged from the mapped point without gmin stepping, read 20.4791 to 20.4827 LSB,
+and its groups lay within 0.0028 LSB of the reduced row's; its bright row had not ended when
+these records were written, so the whole row stands open.
 
 Limitations
 -----------

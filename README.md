@@ -135,9 +135,9 @@ The line's ringing runs the head, the line and one transistor column.
 The head's 113 uA are the bias, the ramp core (its own op-amp idles in the row) and the column
 bias and reference; the 10 uA of IREF come from the bench's source. The row draws half its
 current through the far end's pins. The whole row of 256 transistor columns on the rails,
-`make row-full` on commit 31adc6e, ran its dark row to its end: each group's mean within
-0.0022 LSB of the reduced row's (datasheet, Row characteristics). Its bright row did not run,
-and the whole row stands in `signoff/pending`.
+`make row-full`, ran its dark row to its end on commits 31adc6e and 96ac680: each group's mean
+within 0.0028 LSB of the reduced row's (datasheet, Row characteristics). Its bright row had
+not ended when these records were written, and the whole row stands in `signoff/pending`.
 
 The line's ringing and the gain margin are defined in the datasheet's Row characteristics.
 The start-up judges each line against its level at the operating point of the powered row:
