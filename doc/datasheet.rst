@@ -855,8 +855,9 @@ out 20, and each group's mean lay within 0.0022 LSB of the reduced row's. The be
 stopped on ngspice's warnings for two nodes of its mapping that a comparator names one level
 up, so the bright row did not run. Run again on commit 96ac680 with the mapping mended, the
 dark row converged from the mapped point without gmin stepping, read 20.4791 to 20.4827 LSB,
-and its groups lay within 0.0028 LSB of the reduced row's; its bright row had not ended when
-these records were written, so the whole row stands open.
+and its groups lay within 0.0028 LSB of the reduced row's; its bright row read 901.2170 to
+901.2208 LSB, its groups within 0.0024 LSB of the reduced row's (row_full_groups, at most 0.25
+LSB, met at tt, ``make row-full`` on commit 96ac680).
 
 Limitations
 -----------

@@ -220,8 +220,8 @@ README, with the ramp core extracted and the other blocks from their schematics.
        the reduced row's first transient point mapped onto it as a .nodeset, and its dark and
        bright rows run one after the other, each group of the reduced row held against the
        whole row's columns at its place.
-     - the array bench's run times (doc/run_times.rst); the whole row's run, which stands in
-       signoff/pending until it has run to its end.
+     - the array bench's run times (doc/run_times.rst); the whole row's run on commit 96ac680
+       (make row-full, tt): every group within 0.0028 LSB of the whole row, dark and bright.
    * - U1
      - With 256 columns on the VREF pin (1 kOhm), VREF dips 18 mV as auto-zero begins and
        is still 5.5 mV low when it ends, so the ramp starts about 7 LSB above the level

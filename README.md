@@ -135,9 +135,9 @@ The line's ringing runs the head, the line and one transistor column.
 The head's 113 uA are the bias, the ramp core (its own op-amp idles in the row) and the column
 bias and reference; the 10 uA of IREF come from the bench's source. The row draws half its
 current through the far end's pins. The whole row of 256 transistor columns on the rails,
-`make row-full`, ran its dark row to its end on commits 31adc6e and 96ac680: each group's mean
-within 0.0028 LSB of the reduced row's (datasheet, Row characteristics). Its bright row had
-not ended when these records were written, and the whole row stands in `signoff/pending`.
+`make row-full` on commit 96ac680, ran its dark and bright rows to their end from the reduced
+row's operating point: every group of the reduced row within 0.0028 LSB of the whole row's
+columns at its place (row_full_groups, at most 0.25 LSB, met; datasheet, Row characteristics).
 
 The line's ringing and the gain margin are defined in the datasheet's Row characteristics.
 The start-up judges each line against its level at the operating point of the powered row:
@@ -162,7 +162,7 @@ core-minutes against the budget of 150: over it, so `signoff/pending` holds the 
 that table.
 
 The drawn core is shown in `doc/ramp_core_layout.png`. `signoff/pending` lists the parts not
-built yet (the gain modes, the row's double-sampled noise and the drawn column), the whole row's run, the
+built yet (the gain modes, the row's double-sampled noise and the drawn column), the
 ramp's INL in the rows where the columns decide (three attempts recorded) and the CPU budget. The
 stretch row input_noise, which gates nothing, is also missed, and its three attempts are in
 `doc/design_failures.rst`. The runs at the crossings of the supply, temperature and passive
