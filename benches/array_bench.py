@@ -151,18 +151,17 @@ def main():
 
     # codes where the control reads a column, crossing-time results elsewhere
     read = row.control_columns(columns)
+    rows_read = {name: row.row_results(results[name][0], read) for name in levels}
     values = {}
     for name in levels:
-        figures = results[name][0]
         values[name] = dict(crossing[name])
-        for column, result in zip(read, row.row_results(figures, read)):
+        for column, result in zip(read, rows_read[name]):
             values[name][column] = result["code"]
             print(f"{name}_code_{column} = {result['code']}")
         for column in all_columns:
             print(f"{name}_crossing_{column} = {crossing[name][column]:.4f}")
     dark_plain = [values["dark"][column] for column in plain["dark"]]
     print(f"dark_err_codes = {max(abs(value - DARK_LSB) for value in dark_plain):.3f}")
-    rows_read = {name: row.row_results(results[name][0], read) for name in levels}
     print(f"gap_codes = {max(row.worst_gap(rows_read['dark']), row.worst_gap(rows_read['bright'])):.3f}")
     print(f"flagged_columns = "
           f"{sum(r['under'] + r['over'] for name in levels for r in rows_read[name])}")

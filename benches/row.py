@@ -504,16 +504,6 @@ def worst_error(results, expected):
     return max(abs(result["code"] - value) for result, value in zip(results, expected))
 
 
-def results_by_column(figures, columns=range(REAL_COLUMNS)):
-    """Each column's result: its code where the control read it, else its crossing-time
-    result, both in LSB."""
-    values = dict(zip(columns, crossings(figures, columns)))
-    read = [column for column in control_columns(REAL_COLUMNS) if column in values]
-    for column, result in zip(read, row_results(figures, read)):
-        values[column] = result["code"]
-    return values
-
-
 def shading(values, excluded=()):
     """Largest difference of a group's mean result from the mean of the groups' means, from
     {column: result}, leaving out the `excluded` columns (scenes inside the row)."""
