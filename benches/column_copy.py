@@ -58,12 +58,13 @@ def scaled(name, copies, text=None):
 
 
 FIXTURE = ROOT / "benches" / "column_copies.sp"
-FIXTURE_COPIES = (32, 31, 27, 26)
+FIXTURE_COPIES = (32, 31, 27, 26, 4)
 
 
 def fixture():
     """The copies that the row decks include: a section's 32 columns, 31 beside one transistor
-    column, and the 26 or 27 left beside a group of the reduced row's transistor columns."""
+    column, the 26 or 27 left beside a group of the reduced row's transistor columns, and a
+    section's share of a 32-column row."""
     parts = ["* scaled copies of the column comparator, typed out by benches/column_copy.py", ""]
     parts += [scaled(f"column_x{copies}", copies) for copies in FIXTURE_COPIES]
     return "\n".join(parts)

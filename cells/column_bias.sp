@@ -53,15 +53,16 @@ XMl6 nbc nbc vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 
 XMl7 nbc nbc vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMl8 nbc nbc vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* compensation. The zero lies below the loop's crossing with a full row (1.1 to 1.6 MHz), and
-* rz bounds the gain at sense above it, for 63 degrees or more with no column on the line.
+* compensation. The zero lies below the loop's crossing with a full row (1.2 to 2.6 MHz), and
+* rz bounds the gain at sense above it. The margin comes from the tail gates on the line: over
+* 100 degrees with 256 columns, 71 or more with 32, and under 60 with eight or fewer, where the
+* follower gates' load on sense sets a pole near the crossover.
 XRz sense comp vssa sky130_fd_pr__res_high_po w=0.35 l=70
 XCz1 comp vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCz2 comp vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCz3 comp vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* decoupling, 22 pF. With 7 pF the loop had under 30 degrees of margin with no column on the
-* line, and with 18 pF 56.8 degrees at ss, 1.9 V and -20 C.
+* decoupling, 22 pF
 XCdec1 nbc vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec2 nbc vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec3 nbc vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30

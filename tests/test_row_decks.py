@@ -95,10 +95,7 @@ def loop_figures(tmp_path, scale=1):
     return figures
 
 
-def loop_hand(scale=1):
-    def gain(f):
-        return scale * 1e-3 * 100e3 / (1 + 2j * math.pi * f * 100e3 * 160e-12) * 1e-3 * 10e3 / (
-            1 + 2j * math.pi * f * 10e3 * 1e-12)
+def crossing_margin(gain):
     low, high = 1.0, 1e10
     for _ in range(100):
         middle = math.sqrt(low * high)
@@ -106,17 +103,93 @@ def loop_hand(scale=1):
     return 180 + math.degrees(cmath.phase(gain(low))), low / 1e6
 
 
-@pytest.mark.parametrize("scale", [1, 2])
-def test_loop_known(tmp_path, scale):
-    margin, crossover = loop_hand(scale)
-    figures = loop_figures(tmp_path, scale)
+def loop_hand(scale=1):
+    def gain(f):
+        return scale * 1e-3 * 100e3 / (1 + 2j * math.pi * f * 100e3 * 160e-12) * 1e-3 * 10e3 / (
+            1 + 2j * math.pi * f * 10e3 * 1e-12)
+    return crossing_margin(gain)
+
+
+def assert_margin(figures, hand, scale):
+    """The margin and crossover of hand(scale), and not the margin of the other scale."""
+    margin, crossover = hand(scale)
     assert need(figures, "pm_deg")[0] == pytest.approx(margin, abs=0.5)
     assert need(figures, "f0_mhz")[0] == pytest.approx(crossover, rel=0.01)
-    other_margin, _ = loop_hand(3 - scale)
+    other_margin, _ = hand(3 - scale)
     assert need(figures, "pm_deg")[0] != pytest.approx(other_margin, abs=0.5)
+
+
+@pytest.mark.parametrize("scale", [1, 2])
+def test_loop_known(tmp_path, scale):
+    assert_margin(loop_figures(tmp_path, scale), loop_hand, scale)
 
 
 def test_loop_positive_feedback(tmp_path):
     figures = loop_figures(tmp_path, -1)
     with pytest.raises(SpiceError):
         need(figures, "pm_deg")
+
+
+# a break whose driving node has a finite impedance: 10 Meg and 2 pF at s, 1.5 pF of load at g
+
+def loaded_circuit(scale, break_lines):
+    return "\n".join([
+        *break_lines,
+        "Cg g 0 1.5p",
+        f"G1 n1 0 g 0 {scale * 1e-3}", "R1 n1 0 10k", "C1 n1 0 10p",
+        "G2 0 s n1 0 10u", "Rs s 0 10meg", "Cs s 0 2p"])
+
+
+def loaded_hand(scale=1, voltage_only=False):
+    def gain(f):
+        w = 2j * math.pi * f
+        forward = scale * 1e-3 * 10e3 / (1 + w * 10e3 * 10e-12) * 10e-6
+        if voltage_only:
+            return (forward + w * 1.5e-12) / (1 / 10e6 + w * 2e-12)
+        return forward / (1 / 10e6 + w * 3.5e-12)
+    return crossing_margin(gain)
+
+
+def loaded_figures(tmp_path, scale=1, voltage_only=False, control=None):
+    if voltage_only:
+        circuit = loaded_circuit(scale, ["Vbreak s g dc 0 ac 1"])
+        lines = bias_loops.control("-v(s)/v(g)")
+    else:
+        circuit = loaded_circuit(scale, ["Vinject g s dc 0 ac 0", "Iinject 0 s dc 0 ac 0"])
+        lines = control or bias_loops.injected_control("g", "vinject", "iinject")
+    corner = known_corner(tmp_path, CASES / "supply.sp")
+    body = circuit + "\n" + "\n".join(lines)
+    figures, _ = run(corner, "loaded", deck_text(corner, "known loaded loop", body))
+    return figures
+
+
+@pytest.mark.parametrize("scale", [1, 2])
+def test_injected_loop_known(tmp_path, scale):
+    assert_margin(loaded_figures(tmp_path, scale), loaded_hand, scale)
+
+
+def test_voltage_break_misreads_a_loaded_break(tmp_path):
+    margin, _ = loaded_hand()
+    voltage_margin, _ = loaded_hand(voltage_only=True)
+    assert voltage_margin - margin > 15
+    figures = loaded_figures(tmp_path, voltage_only=True)
+    assert need(figures, "pm_deg")[0] == pytest.approx(voltage_margin, abs=0.5)
+
+
+def test_injected_loop_positive_feedback(tmp_path):
+    figures = loaded_figures(tmp_path, -1)
+    with pytest.raises(SpiceError):
+        need(figures, "pm_deg")
+
+
+def test_injected_loop_missing_source(tmp_path):
+    with pytest.raises(SpiceError):
+        loaded_figures(tmp_path, control=bias_loops.injected_control("g", "vbreak", "iinject"))
+
+
+def test_row_loads_place_every_column():
+    for count in bias_loops.ROW_LOADS:
+        lines = bias_loops.row_columns(count)
+        inputs = [line for line in lines if line.startswith("Rin")]
+        assert sum(5e3 / float(line.split()[-1]) for line in inputs) == pytest.approx(count)
+    assert any("nbc8 " in line for line in bias_loops.row_columns(1))
