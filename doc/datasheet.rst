@@ -505,12 +505,13 @@ caught by LVS. Drawn by doc/layout_plot.py from the GDS.
 Row of columns
 --------------
 
-One ramp serves a row of up to 256 columns at a 20 um pitch (a 5.12 mm row). Each column is
-the comparator above with its own up/down counter, and each result is the signed difference
-of two conversions after one auto-zero: a short reset conversion and the signal conversion.
-The row's analog top is cells/inuslope_array.sp, typed out by cells/gen_inuslope_array.py,
-and its control is rtl/inuslope_row.sv. The row shares the single column's bias and drawn ramp
-core, and adds three blocks in its head.
+One ramp serves a row of up to 256 columns at a 20 um pitch (a 5.12 mm row). Each column is the
+comparator above with its own up/down counter, and each result is the signed difference of two
+conversions after one auto-zero: a short reset conversion and the signal conversion. The row's
+analog top is cells/inuslope_array.sp, typed out by cells/gen_inuslope_array.py, and its
+control is rtl/inuslope_row.sv. The row shares the single column's bias and drawn ramp core,
+and adds three blocks in its head. Its column bias loop holds 60 degrees of phase margin with
+32 columns and with 256, and not with eight or fewer (Row characteristics).
 
 .. list-table::
    :header-rows: 1
@@ -648,7 +649,9 @@ crossing-time results across the sixteen columns. The scenes are victims inside 
 rows: two bright columns (mid-row and at the last tap) in the dark row, and two dark ones in
 the bright row, each held against the same column in the other row. The figures come from the
 CI run of commit 3da0217 (SIGNOFF OPEN for ``signoff/inuslope_array.toml``: every row met
-but the two rows of the ramp's INL in deciding rows, listed in ``signoff/pending``).
+but the two rows of the ramp's INL in deciding rows, listed in ``signoff/pending``), except the
+column bias's phase margins, which come from ``signoff sim signoff/inuslope_array.toml
+bias_loops`` at each corner on commit 6643140.
 
 .. list-table::
    :header-rows: 1
@@ -763,11 +766,21 @@ but the two rows of the ramp's INL in deciding rows, listed in ``signoff/pending
      -
      - 79.4, 80.1, 79.9
      -
-   * - Column bias and column reference phase margins (deg)
+   * - Column bias phase margin, 256 columns (deg)
      - at least 60
-     - 68.8, 71.1
-     - 67.6, 68.0
-     - 76.2, 75.3
+     - 116.5
+     - 119.5
+     - 104.1
+   * - The same with 32, eight, one and no column (deg)
+     - goal 60
+     - 79.8, 50.1, 35.8, 33.5
+     - 76.7, 50.7, 39.5, 37.7
+     - 87.0, 59.7, 44.3, 41.6
+   * - Column reference phase margin (deg)
+     - at least 60
+     - 71.1
+     - 68.0
+     - 75.3
    * - Start-up of ramp, line, column bias and reference to 1 mV, tail current to 1% (us)
      - at most 20
      - 6.64
@@ -844,6 +857,17 @@ with START held for a second row, both at a 20.5 LSB input. The saturation margi
 hold at ss_cold. At the 1.7 V range crossings with low resistors the bias units of the head
 keep 23 to 27 mV (doc/crossings.rst).
 
+The column bias loop is read by double injection at the follower gates (a series voltage, then a
+shunt current, combined by Tian's method) on the row's wiring, with the columns on its taps. Its
+margin comes from the columns' tail gates on the line, so it depends on the length of the row. A
+row of eight columns or fewer has less than 60 degrees at every corner, and 27.5 degrees with no
+column at the crossing of ss, 1.9 V and -20 C. With 32 columns the margin is at least 71.7
+degrees and with 256 at least 103.6, at the three corners and at the four range crossings
+(``signoff sim signoff/crossings_array.toml bias_loops`` on commit 6643140). The row
+column_bias_pm reads the same loop through a voltage source alone at the follower gates. That
+source takes the gates' load off the sense node and a pole near the crossover with it, so the
+row's figure is not the loop's margin.
+
 The whole row of 256 transistor columns runs as ``make row-full``: the control on the last
 eight columns and every column's crossing times, since ngspice's d_cosim fails with a whole
 row's 268 inputs. From scratch its operating point does not converge in minutes, so the bench
@@ -866,8 +890,9 @@ The input noise estimate misses its stretch limit of 250 uV at every corner. The
 and the comparator are not drawn, so their figures are from schematics with estimated wire
 loads.
 
-In the row, the line driver, the column bias and the column reference are also schematics.
-The core's own op-amp draws its 40 uA and drives nothing. CI simulates the reduced row, in
-which 240 of the 256 columns are scaled copies sharing one mismatch draw a section, so their
+In the row, the line driver, the column bias and the column reference are also schematics. The
+column bias loop has less than 60 degrees of phase margin in a row of eight columns or fewer.
+The core's own op-amp draws its 40 uA and drives nothing. CI simulates the reduced row, in which
+240 of the 256 columns are scaled copies sharing one mismatch draw a section, so their
 spread is not in the fixed-pattern noise. The row's double-sampled noise and the gain modes are
 not built yet.

@@ -369,6 +369,23 @@ At the range crossing of ss, 1.9 V and -20 C the column bias's follower loop had
 of phase margin with no column on its line, against 63.4 at tt. Two more decoupling units (22
 pF in all) lower its crossover, and the margin there is 62.9 degrees.
 
+Column bias loop read through a voltage break
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The column bias loop was read with a voltage source alone across its break at the follower
+gates, and gave 68.8, 67.6 and 76.1 degrees (tt, ss_cold, ff_hot) with no column on its line.
+The note above was read the same way. A voltage break is exact only where the driving node's
+impedance is far below that of its load. Above the Rz-Cz zero the sense node sits near the
+impedance of Rz in parallel with the mirror's output, and the two 20/0.5 follower gates load
+it. The source took that load off the node, and a pole near the crossover with it. Read at the
+same break by double injection, the same deck gives 33.0, 37.3 and 41.0 degrees. On the row's
+wiring the margin rises with the columns' tail gates on the line: 33.5 degrees with no column,
+50.1 with eight, 79.8 with 32 and 116.5 with 256 at tt, and at the crossing of ss, 1.9 V and
+-20 C 27.5 with none and 117.8 with 256. The circuit is unchanged, since the row's 256 columns
+keep over 100 degrees. The bench reads the loop by double injection on the row's wiring with
+none, one, eight, 32 and 256 columns, and the datasheet states the full row's margin and that
+a row of eight columns or fewer has less than 60 degrees (``signoff sim`` of bias_loops on
+commit 6643140, schematic).
+
 Saturation margin of the bias units at the low-passive crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The saturation rule of 50 mV is stated at ss_cold, where every biasing device of the row's

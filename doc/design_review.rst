@@ -165,10 +165,11 @@ Row of columns
 
 The plan's column array was reviewed the same way, and R17 to R21 came from that review. U1 to
 U3 were found by simulating the reduced row, and P1 and P2 are repairs of checks that the
-single column already had. R25, R26 and R29 came from a review of the landed row and of the
-plan changed after it, with the minor findings M1 to M3. R22 to R24, R27 and R28 came from the
-same reviews and put the row on real rails. Figures are from the array runs named in the
-README, with the ramp core extracted and the other blocks from their schematics.
+single column already had, and P3 a repair of one of the row's. R25, R26 and R29 came from a
+review of the landed row and of the plan changed after it, with the minor findings M1 to M3.
+R22 to R24, R27 and R28 came from the same reviews and put the row on real rails. Figures are
+from the array runs named in the README, with the ramp core extracted and the other blocks from
+their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -265,6 +266,12 @@ README, with the ramp core extracted and the other blocks from their schematics.
        repeat from run to run: three runs at the old 0.1 ns target (two on four threads, one
        on one) gave equal figures, and so did two runs at 0.2 ns.
      - the flow bench's rows at every CI run.
+   * - P3
+     - A voltage source alone at the follower gates left out their load on the sense node,
+       overstating the column bias loop's margin with few columns.
+     - serious
+     - Read by double injection on the row's wiring.
+     - column_bias_pm_row and four short-row rows.
    * - R22
      - Every row bench sat the columns on node 0 and on a supply of their own, the driver on
        another, and referred the columns' tail line to the head's ground: the row's 3.5 mA

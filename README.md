@@ -90,9 +90,10 @@ were those of the control before its UNDER change.
 
 ### Row of columns
 
-Every figure below comes from the CI run of commit 3da0217 (named below), whose `signoff run
-signoff/inuslope_array.toml` ended SIGNOFF OPEN: every row met but the ramp's INL in the rows where the columns
-decide, which stands in `signoff/pending`. The ramp core is extracted, and the line driver, the
+Every figure below but the column bias's phase margins (named after the table) comes from the
+CI run of commit 3da0217 (named below), whose `signoff run signoff/inuslope_array.toml` ended
+SIGNOFF OPEN: every row met but the ramp's INL in the rows where the columns decide, which
+stands in `signoff/pending`. The ramp core is extracted, and the line driver, the
 column bias, the column reference and the columns are simulated from their schematics. The row
 is the reduced row on its rails: the head, the line and the VDDA and VSSA straps fed at both
 ends, sixteen transistor columns in three groups (the first tap, mid-row and the last tap), and
@@ -122,7 +123,9 @@ The line's ringing runs the head, the line and one transistor column.
 | Line driver gain margin, 10 cases (dB) | at least 10 (own row) | 18.6 | 16.5 | 20.3 |
 | Ringing of the line with one column, after each ramp start (LSB) | at most 0.1 (own row) | 0.003 | 0.004 | 0.002 |
 | Saturation margin of the line driver, column bias and column reference (mV) | at least 50 at ss_cold (own rows) | | 79.4, 80.1, 79.9 | |
-| Column bias and column reference phase margins (deg) | at least 60 (own rows) | 68.8, 71.1 | 67.6, 68.0 | 76.2, 75.3 |
+| Column bias phase margin, 256 columns (deg) | at least 60 (own row) | 116.5 | 119.5 | 104.1 |
+| The same with 32, eight, one and no column (deg) | goal 60 (own rows) | 79.8, 50.1, 35.8, 33.5 | 76.7, 50.7, 39.5, 37.7 | 87.0, 59.7, 44.3, 41.6 |
+| Column reference phase margin (deg) | at least 60 (own row) | 71.1 | 68.0 | 75.3 |
 | Start-up from the control's reset state with the 256 columns' load (us) | at most 20 (own row) | 6.64 | 7.65 | 5.53 |
 | First row after power-up against the next, every column (LSB) | at most 1 (own row) | 0.060 | | |
 | Shading of that row with the far ground pin 3 mV high (LSB) | at most 0.25 (own row) | 0.002 | | |
@@ -139,7 +142,11 @@ current through the far end's pins. The whole row of 256 transistor columns on t
 row's operating point: every group of the reduced row within 0.0028 LSB of the whole row's
 columns at its place (row_full_groups, at most 0.25 LSB, met; datasheet, Row characteristics).
 
-The line's ringing and the gain margin are defined in the datasheet's Row characteristics.
+The column bias's phase margins come from `signoff sim signoff/inuslope_array.toml bias_loops`
+at each corner on commit 6643140, read by double injection on the row's wiring with the columns
+on its taps. With eight columns or fewer on its line the loop has less than 60 degrees
+(datasheet, Row characteristics). The line's ringing and the gain margin are defined in the
+datasheet's Row characteristics.
 The start-up judges each line against its level at the operating point of the powered row:
 the line's reset level sits 1.44 mV (tt), 2.93 mV (ss_cold) and 0.17 mV (ff_hot) below 1.2 V,
 by the DAC current through the reset switch.
