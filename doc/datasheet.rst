@@ -49,7 +49,10 @@ Pins
    * - RAMP
      - out
      - 1.2 V to 0.39 V
-     - ramp, for test and for a later shared-ramp array
+     - ramp, for test only. The ramp node takes at most about 2 pF in all, the column
+       included, which is the load at which the op-amp's phase margin is stated. More load
+       takes the margin below 60 degrees at ff_hot. A row of columns takes its ramp from its
+       own line driver, not from this pin.
    * - TRIM[5:0]
      - in
      - CMOS, static
@@ -146,6 +149,11 @@ SETTLE passes a two-flop synchroniser. It extends hold only when it is high at t
 rising edge of CLK after HOLD rises, and hold then ends two cycles after SETTLE is first
 sampled low. A later SETTLE is ignored. With START held high, conversions repeat every 1102
 cycles, with one idle cycle after DONE.
+
+After power-up, the first conversion starts no sooner than 20 us after the supply reaches 90%,
+as the row's first row does. RAMP settles sooner (Start-up, in Characteristics), but the DAC
+current settles later, and a conversion started as soon as RAMP has settled reads slow, which
+fails the slope limit at ss_cold.
 
 Slope trim
 ----------
@@ -374,10 +382,10 @@ Driven Design of Two-Stage CMOS Op-Amp Using Bio-Inspired Dung Beetle Optimizati
 (section 4, Table 2: 59.8 to 74.9 degrees, 74.8 to 79.8 dB) and of Performance Driven
 Optimization of CMOS Based Two Stage Operational Amplifier Using Metaheuristic Algorithms
 (section V, Table 3: 65.0 to 73.9 degrees). Its unity-gain frequency is lower by design: it
-drives 20 pF of integrator and about 2 pF of load at 40 uA. On the schematic, without the
-drawn core's wiring, the margin is 87.8, 95.6 and 78.2 degrees at tt, ss_cold and ff_hot
-(``signoff sim signoff/inuslope.toml opamp --schematic`` on commit b258cb2), so the extraction
-costs about 10 degrees.
+drives 20 pF of integrator and the load on RAMP, at most about 2 pF (Pins), at 40 uA. On the
+schematic, without the drawn core's wiring, the margin is 87.8, 95.6 and 78.2 degrees at tt,
+ss_cold and ff_hot (``signoff sim signoff/inuslope.toml opamp --schematic`` on commit b258cb2),
+so the extraction costs about 10 degrees.
 
 The comparator's offset and pedestal are read at its output edge on a ramp of a fifth of the
 real slope, so they include that ramp's lag. Its delay is counted on the real ramp from the

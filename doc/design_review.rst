@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading concrete failing cases through it. A
-second review of the plan added S1 and S2. T1 was found by simulating the trim over mismatch,
-R10 to R14 were added to the review after it, R15 came from the first model bench and R16 from
-the noise work. Each case below names the run or test that now covers it. Figures are from the
-runs listed in the README, on the extracted ramp core.
+The plan was reviewed before design work by reading concrete failing cases through it. A second
+review of the plan added S1 and S2. T1 was found by simulating the trim over mismatch, R10 to
+R14 were added to the review after it, R15 came from the first model bench, R16 from the noise
+work and M4 from a reading of the datasheet. Each case below names the run or test that now
+covers it. Figures are from the runs listed in the README, on the extracted ramp core.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +159,12 @@ runs listed in the README, on the extracted ramp core.
        the lead (120 ns) to fall.
      - logic bench case with cmp high from auto-zero until 45 ns into the ramp; row
        zero_code at every corner.
+   * - M4
+     - The datasheet stated neither the wait before the first conversion nor the load allowed
+       on RAMP.
+     - minor
+     - Stated in Operation and the pin table.
+     - first_row starts 20 us after the supply; opamp_pm's bench loads RAMP with 1.6 pF.
 
 Row of columns
 --------------
