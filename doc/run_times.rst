@@ -14,21 +14,24 @@ of the run's children, which ``.ci/run`` prints beside it.
 CPU by bench and corner
 -----------------------
 
-The table below is the CI run of commit 3da0217, 2026-12-26, the row on its rails: ``.ci/run``
-in a fresh clone with an empty HOME, on the 8 cores of this machine, ``/usr/bin/time`` around
-it. It ended SIGNOFF PASS for ``signoff/inuslope.toml`` and ``signoff/ramp_core.toml`` and
-SIGNOFF OPEN for ``signoff/inuslope_array.toml`` (the two rows in ``signoff/pending``), and
-exited 0 in 1,476 s of wall time. ``/usr/bin/time`` read 10,039 s of user and 145 s of system
-time: 169.7 core-minutes, over the budget of 150. The make target row-full ran beside it on one
-core, outside the count.
+The table below is the CI run of commit 863c6e2, 2026-12-26: ``.ci/run`` in a fresh clone with
+an empty HOME, on the 8 cores of this machine, ``/usr/bin/time`` around it. It ended SIGNOFF
+PASS for ``signoff/inuslope.toml`` and ``signoff/ramp_core.toml`` and SIGNOFF OPEN for
+``signoff/inuslope_array.toml`` (the two rows in ``signoff/pending``), and exited 0 in 1,194 s
+of wall time. ``/usr/bin/time`` read 8,549 s of user and 133 s of system time: 144.7
+core-minutes, within the budget of 150.
 
 The machine is a virtual one whose speed varies with its host's load: a fixed single-thread
-Python loop (30 million additions) took 3.2 to 4.4 s at idle after the CI run of commit
-9f1a5e5 (236.6 core-minutes, the benches of commit 8c53281, which had read 131.6 earlier the
-same day) and 2.2 to 2.4 s after this one. The budget is not met, and ``signoff/pending`` holds
-the row ``ci_cpu``. The array bench is the largest part: its nominal rows at each corner run
-the model's characterisation, the ramp at the chosen code, and the dark and the bright row with
-sixteen transistor columns, and its eight mismatch samples two rows each.
+Python loop (30 million additions) took 2.1 to 2.3 s at idle after this run, 2.2 to 2.4 s after
+the CI run of commit 3da0217 (169.7 core-minutes) and 3.2 to 4.4 s after that of commit 9f1a5e5
+(236.6 core-minutes, the benches of commit 8c53281, which had read 131.6 earlier the same day).
+Against the run of commit 3da0217 the benches took 0 to 24% less CPU time, except bias_loops,
+whose new cases doubled it. The array bench also parses each row's readout once since commit
+da9e392. The budget is met in this run with 3.5% to spare and missed in the two runs before it,
+so ``signoff/pending`` keeps the row ``ci_cpu``. The array bench is the largest part (39%): its
+nominal rows at each corner run the model's characterisation, the ramp at the chosen code, and
+the dark and the bright row with sixteen transistor columns, and its eight mismatch samples two
+rows each.
 
 Each cell is the CPU seconds of one bench at one corner; a corner's "samples" column sums its
 mismatch samples, and "no corner" holds a planted fault's runs and signoff's own cell, DRC
@@ -50,33 +53,33 @@ and LVS work.
    * - inuslope
      - comparator
      - 6
-     - 168
-     - 6
-     - 173
+     - 169
+     - 5
+     - 163
      - 5
      -
      -
-     - 359
+     - 348
    * - inuslope
      - convert
-     - 350
+     - 315
      -
-     - 180
+     - 164
      -
-     - 186
+     - 164
      -
      -
-     - 715
+     - 642
    * - inuslope
      - flow
-     - 93
+     - 85
      -
      -
      -
      -
      -
      -
-     - 93
+     - 85
    * - inuslope
      - margins
      -
@@ -89,44 +92,44 @@ and LVS work.
      - 2
    * - inuslope
      - model
-     - 119
+     - 111
      -
-     - 121
+     - 111
      -
-     - 122
+     - 110
      -
      -
-     - 363
+     - 332
    * - inuslope
      - noise
-     - 2
-     -
-     - 3
+     - 1
      -
      - 2
      -
+     - 2
      -
-     - 7
+     -
+     - 6
    * - inuslope
      - opamp
-     - 3
+     - 2
      -
-     - 7
+     - 6
      -
-     - 7
+     - 6
      -
      -
-     - 17
+     - 15
    * - inuslope
      - others, each under 1 s
-     - 1
      -
      -
      -
      -
      -
      -
-     - 1
+     -
+     - 0
    * - inuslope
      - planted fault coupling_caps_doubled
      -
@@ -135,8 +138,8 @@ and LVS work.
      -
      -
      -
-     - 357
-     - 357
+     - 305
+     - 305
    * - inuslope
      - planted fault no_nulling_resistor
      -
@@ -145,8 +148,8 @@ and LVS work.
      -
      -
      -
-     - 37
-     - 37
+     - 34
+     - 34
    * - inuslope
      - signoff's cells
      -
@@ -160,93 +163,93 @@ and LVS work.
    * - inuslope
      - spread
      -
-     - 27
+     - 25
      -
      -
      -
      -
      -
-     - 27
+     - 25
    * - inuslope
      - startup
-     - 25
+     - 24
      -
      - 24
      -
      - 25
      -
      -
-     - 74
+     - 73
    * - inuslope
      - trim
-     - 84
+     - 74
      -
-     - 84
-     - 723
-     - 82
-     - 648
+     - 75
+     - 653
+     - 75
+     - 608
      -
-     - 1621
+     - 1485
    * - inuslope_array
      - array
-     - 800
-     - 893
-     - 808
-     - 845
-     - 787
+     - 608
+     - 757
+     - 598
+     - 718
+     - 576
      -
      -
-     - 4133
+     - 3257
    * - inuslope_array
      - bias_loops
-     - 5
+     - 10
      -
-     - 6
+     - 10
      -
-     - 4
+     - 9
      -
      -
-     - 15
+     - 30
    * - inuslope_array
      - crosstalk
-     - 239
+     - 201
      -
-     - 232
+     - 197
      -
-     - 210
+     - 178
      -
      -
-     - 681
+     - 576
    * - inuslope_array
      - first_row
-     - 322
+     - 246
      -
      -
      -
      -
      -
      -
-     - 322
+     - 246
    * - inuslope_array
      - line
-     - 110
+     - 89
      -
-     - 130
+     - 107
      -
-     - 104
+     - 87
      -
      -
-     - 344
+     - 282
    * - inuslope_array
      - line_ring
-     - 41
+     - 35
      -
-     - 40
+     - 35
      -
-     - 40
+     - 37
      -
      -
-     - 121
+     - 107
    * - inuslope_array
      - planted fault columns_on_core_nb
      -
@@ -255,8 +258,8 @@ and LVS work.
      -
      -
      -
-     - 67
-     - 67
+     - 53
+     - 53
    * - inuslope_array
      - planted fault driver_nulling_resistor_high
      -
@@ -265,8 +268,8 @@ and LVS work.
      -
      -
      -
-     - 103
-     - 103
+     - 95
+     - 95
    * - inuslope_array
      - planted fault rail_strap_narrow
      -
@@ -275,8 +278,8 @@ and LVS work.
      -
      -
      -
-     - 65
-     - 65
+     - 57
+     - 57
    * - inuslope_array
      - planted fault row_count_up_in_reset
      -
@@ -285,18 +288,18 @@ and LVS work.
      -
      -
      -
-     - 22
-     - 22
+     - 21
+     - 21
    * - inuslope_array
      - row_kick
-     - 19
+     - 16
      -
-     - 18
+     - 16
      -
-     - 17
+     - 14
      -
      -
-     - 54
+     - 46
    * - inuslope_array
      - row_logic
      - 24
@@ -309,14 +312,14 @@ and LVS work.
      - 24
    * - inuslope_array
      - row_startup
-     - 15
-     -
-     - 19
-     -
      - 14
      -
+     - 18
      -
-     - 49
+     - 12
+     -
+     -
+     - 44
    * - inuslope_array
      - signoff's cells
      -
@@ -331,12 +334,12 @@ and LVS work.
      - opamp
      - 3
      -
+     - 7
+     -
      - 8
      -
-     - 9
      -
-     -
-     - 20
+     - 17
    * - ramp_core
      - planted fault quad_leg_wrong_drain
      -
@@ -345,8 +348,8 @@ and LVS work.
      -
      -
      -
-     - 27
-     - 27
+     - 23
+     - 23
    * - ramp_core
      - signoff's cells
      -
@@ -355,8 +358,8 @@ and LVS work.
      -
      -
      -
-     - 24
-     - 24
+     - 22
+     - 22
    * - ramp_core
      - signoff's drc
      -
@@ -365,8 +368,8 @@ and LVS work.
      -
      -
      -
-     - 40
-     - 40
+     - 38
+     - 38
    * - build and unit tests
      - cc1plus
      -
@@ -375,8 +378,8 @@ and LVS work.
      -
      -
      -
-     - 26
-     - 26
+     - 21
+     - 21
    * - build and unit tests
      - magicdnull
      -
@@ -385,8 +388,8 @@ and LVS work.
      -
      -
      -
-     - 54
-     - 54
+     - 51
+     - 51
    * - build and unit tests
      - ngspice
      -
@@ -415,11 +418,11 @@ and LVS work.
      -
      -
      -
-     - 60
-     - 60
+     - 51
+     - 51
 
-Sum of the table: 9969 s (166.2 core-minutes).
-Measured by the shell around the run: 10185 s (169.7 core-minutes), 2.1% of it in processes too short to sample.
+Sum of the table: 8460 s (141.0 core-minutes).
+Measured by the shell around the run: 8682 s (144.7 core-minutes), 2.6% of it in processes too short to sample.
 
 Solver steps
 ------------

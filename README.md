@@ -160,13 +160,14 @@ resistor at 1.2 kOhm (line_ring) and the row's supply straps at a tenth of their
 (tail_current_short).
 
 CI (`.ci/run` with an empty HOME and no other environment than the tool paths, in a fresh
-clone of commit 3da0217, 2026-12-26, 8 cores) passed 337 unit tests, ended SIGNOFF PASS for
+clone of commit 863c6e2, 2026-12-26, 8 cores) passed 343 unit tests, ended SIGNOFF PASS for
 `signoff/inuslope.toml` and `signoff/ramp_core.toml` and SIGNOFF OPEN for
 `signoff/inuslope_array.toml` (its two pending rows), run side by side, and exited 0 in
-1,476 s. `/usr/bin/time` around it read 10,039 s of user and 145 s of system time, 169.7
-core-minutes against the budget of 150: over it, so `signoff/pending` holds the row `ci_cpu`.
-`.ci/run` prints its own CPU time by bench and corner at its end, and `doc/run_times.rst` holds
-that table.
+1,194 s. `/usr/bin/time` around it read 8,549 s of user and 133 s of system time, 144.7
+core-minutes against the budget of 150: within it in this run, but over it in the runs of
+commits 3da0217 (169.7) and 9f1a5e5 (236.6, on a slower host state), so `signoff/pending` keeps
+the row `ci_cpu`. `.ci/run` prints its own CPU time by bench and corner at its end, and
+`doc/run_times.rst` holds that table.
 
 The drawn core is shown in `doc/ramp_core_layout.png`. `signoff/pending` lists the parts not
 built yet (the gain modes, the row's double-sampled noise and the drawn column), the
